@@ -1,0 +1,47 @@
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+STAMP := $(VENV)/.installed
+DESIGN := designs/porbod
+GDS := build/gds/porbod.gds
+
+# run the package from the work tree rather than through the editable install,
+# because a copied tree (a planted fault) must use its own sources
+PADTRIP := $(PY) -m padtripsizer.cli
+
+.PHONY: all venv size netlist gds test signoff clean
+.DELETE_ON_ERROR:
+
+all: $(STAMP)
+	$(MAKE) --no-print-directory size
+	$(MAKE) --no-print-directory netlist gds
+
+venv: $(STAMP)
+
+$(STAMP): pyproject.toml
+	$(PYTHON) -c 'import sys; sys.exit(sys.version_info < (3, 11) and "Python 3.11 or newer is needed, $(PYTHON) is " + sys.version.split()[0])'
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+size: $(STAMP)
+	$(PADTRIP) size $(DESIGN)/target.toml
+
+netlist: $(STAMP)
+	$(PADTRIP) netlist
+
+gds: $(STAMP)
+	$(PADTRIP) layout
+	$(PADTRIP) rings $(GDS)
+
+test: $(STAMP)
+	$(PY) -m pytest
+
+# keep the figures even when sign-off fails, then pass its verdict on
+signoff:
+	status=0; signoff run signoff/porbod.toml || status=$$?; \
+	mkdir -p build && cp build/signoff/porbod/spec/values.csv build/values.csv || [ $$status -ne 0 ] || status=1; \
+	exit $$status
+
+clean:
+	rm -rf build

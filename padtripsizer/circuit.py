@@ -1,0 +1,140 @@
+"""The porbod topology as a device list, from the sizes that size.py writes."""
+
+from dataclasses import dataclass, field
+
+PORTS = ["VDD", "VSS", "VREF", "CODE1", "CODE0", "PD", "RST_N"]
+
+MODELS = {
+    "nmos": "sky130_fd_pr__nfet_g5v0d10v5",
+    "pmos": "sky130_fd_pr__pfet_g5v0d10v5",
+    "res": "sky130_fd_pr__res_xhigh_po",
+    "cap": "sky130_fd_pr__cap_mim_m3_1",
+}
+
+RESISTOR_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
+
+
+@dataclass
+class Device:
+    name: str
+    kind: str
+    w: float
+    l: float
+    nets: dict
+    well: str = ""
+    group: str = ""
+    pins: list = field(default_factory=list)
+
+    @property
+    def model(self):
+        if self.kind == "res":
+            return MODELS["res"] + "_" + f"{self.w:.2f}".replace(".", "p")
+        return MODELS[self.kind]
+
+    def terminals(self):
+        order = {"nmos": "dgsb", "pmos": "dgsb", "res": ("p", "m", "b"), "cap": ("c0", "c1")}[self.kind]
+        return [self.nets[key] for key in order]
+
+
+def _mos(kind, name, d, g, s, w, l, group, b=None, well=""):
+    bulk = b or ("VSS" if kind == "nmos" else "VDD")
+    return Device(name, kind, w, l, {"d": d, "g": g, "s": s, "b": bulk}, well, group)
+
+
+def inverter(name, a, y, size, group):
+    return [_mos("pmos", f"{name}P", y, a, "VDD", size["wp"], size["lp"], group),
+            _mos("nmos", f"{name}N", y, a, "VSS", size["wn"], size["ln"], group)]
+
+
+def nand2(name, a, b, y, size, group):
+    stack = f"{name.lower()}_x"
+    return [_mos("pmos", f"{name}PA", y, a, "VDD", size["wp"], size["lp"], group),
+            _mos("pmos", f"{name}PB", y, b, "VDD", size["wp"], size["lp"], group),
+            _mos("nmos", f"{name}NA", y, a, stack, size["wn"], size["ln"], group),
+            _mos("nmos", f"{name}NB", stack, b, "VSS", size["wn"], size["ln"], group)]
+
+
+def nor2(name, a, b, y, size, group):
+    stack = f"{name.lower()}_x"
+    return [_mos("pmos", f"{name}PA", stack, a, "VDD", size["wp"], size["lp"], group),
+            _mos("pmos", f"{name}PB", y, b, stack, size["wp"], size["lp"], group),
+            _mos("nmos", f"{name}NA", y, a, "VSS", size["wn"], size["ln"], group),
+            _mos("nmos", f"{name}NB", y, b, "VSS", size["wn"], size["ln"], group)]
+
+
+def schmitt(prefix, vin, out, size, pullup):
+    """Filanovsky and Baltes trigger; pullup lists the PMOS devices from VDD to the p-side node."""
+    n_mid, p_mid = f"{prefix.lower()}_n", f"{prefix.lower()}_p"
+    group = {"XP": "por", "XB": "bod"}.get(prefix, prefix.lower())
+    devices = [
+        _mos("nmos", f"{prefix}N1", n_mid, vin, "VSS", size["w1"], size["l1"], group),
+        _mos("nmos", f"{prefix}N2", out, vin, n_mid, size["w2"], size["l2"], group),
+        _mos("nmos", f"{prefix}N3", "VDD", out, n_mid, size["w3"], size["l3"], group),
+        _mos("pmos", f"{prefix}P5", out, vin, p_mid, size["w5"], size["l5"], group),
+        _mos("pmos", f"{prefix}P6", "VSS", out, p_mid, size["w6"], size["l6"], group),
+    ]
+    return devices + pullup(p_mid)
+
+
+def devices(sizes):
+    """Every device of porbod, in schematic order."""
+    det, por, bod, logic = sizes["detector"], sizes["por"], sizes["bod"], sizes["logic"]
+    out = []
+
+    # level detector
+    out.append(_mos("pmos", "MPD", "vr", "pde", "VDD", det["wpd"], det["lpd"], "detector"))
+    out.append(Device("R0", "res", det["r_w"], det["r0_l"], {"p": "vr", "m": "vs", "b": "VSS"}, group="detector"))
+    out.append(_mos("pmos", "M1", "vh", "VREF", "vs", det["w1"], det["l1"], "detector", b="vs", well="own"))
+    out.append(Device("CT", "cap", det["ct_w"], det["ct_l"], {"c0": "vh", "c1": "VSS"}, group="detector"))
+    out.append(Device("R1", "res", det["r_w"], det["r1_l"], {"p": "vh", "m": "vm", "b": "VSS"}, group="detector"))
+    out.append(_mos("nmos", "M2", "vm", "vm", "VSS", det["w2"], det["l2"], "detector"))
+    out.append(_mos("pmos", "MDA", "vl", "vl", "vh", det["wda"], det["lda"], "detector", b="vh", well="own"))
+    out.append(_mos("nmos", "MDB", "vl", "vl", "VSS", det["wdb"], det["ldb"], "detector"))
+
+    # por trigger on the sensed node, plain pull-up
+    sensed = "vm" if por.get("senses") == "vm" else "vh"
+
+    def por_pullup(p_mid):
+        return [_mos("pmos", "XPP4", p_mid, sensed, "VDD", por["w4"], por["l4"], "por")]
+
+    out += schmitt("XP", sensed, "pob", por, por_pullup)
+
+    # bod trigger on vl, self-cascode pull-ups switched by the code
+    def bod_pullup(p_mid):
+        items = []
+        for tag, enable in (("A", None), ("B", "selb"), ("C", "CODE1")):
+            part = bod[f"composite_{tag.lower()}"]
+            top = "VDD"
+            if enable:
+                top = f"sw{tag.lower()}"
+                items.append(_mos("pmos", f"XBS{tag}", top, enable, "VDD", bod["wsw"], bod["lsw"], "bod"))
+            mid = f"sc{tag.lower()}"
+            items.append(_mos("pmos", f"XB{tag}1", mid, "vl", top, part["w1"], part["l1"], "bod"))
+            items.append(_mos("pmos", f"XB{tag}2", p_mid, "vl", mid, part["w2"], part["l2"], "bod"))
+        return items
+
+    out += schmitt("XB", "vl", "bob", bod, bod_pullup)
+
+    # code decode: selb high (composite B off) for code 11 only
+    out += nand2("XCN", "CODE1", "CODE0", "selbn", logic["gate"], "logic")
+    out += inverter("XCI", "selbn", "selb", logic["gate"], "logic")
+
+    # reset latch: set while both triggers report a healthy supply, reset on bod unless masked
+    out += nor2("XSO", "pob", "bob", "sb", logic["gate"], "logic")
+    out += inverter("XSI", "sb", "sn", logic["gate"], "logic")
+    out += nand2("XRN", "bob", "maskb", "rn", logic["gate"], "logic")
+    out += nand2("XLQ", "sn", "qb", "q", logic["gate"], "logic")
+    out += nand2("XLB", "rn", "q", "qb", logic["gate"], "logic")
+    out += inverter("XOUT", "qb", "RST_N", logic["output"], "logic")
+
+    # power-down, honoured only while released
+    out += nand2("XPN", "PD", "q", "pdeb", logic["gate"], "logic")
+    out += inverter("XPI", "pdeb", "pde", logic["gate"], "logic")
+
+    # blanking after power-down: fast charge, slow current-starved discharge
+    blank = logic["blank"]
+    out.append(_mos("pmos", "XKP", "blk", "pdeb", "VDD", blank["wp"], blank["lp"], "logic"))
+    out.append(_mos("nmos", "XKN", "blk", "pdeb", "VSS", blank["wn"], blank["ln"], "logic"))
+    out.append(_mos("nmos", "XKC", "VSS", "blk", "VSS", blank["wc"], blank["lc"], "logic"))
+    out += inverter("XKI", "blk", "maskb", logic["gate"], "logic")
+    return out

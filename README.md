@@ -1,0 +1,31 @@
+# padtripsizer
+
+porbod is a power-on reset with selectable brown-out detection for the SKY130 3.3 V rail, which holds RST_N low until VDD has risen through the POR level and asserts it again when VDD falls through the brown-out level set by CODE1 and CODE0. padtripsizer sizes the block from its design equations, checks the sized circuit in ngspice, draws the layout with klayout.db and hands the result to sign-off.
+
+## Requirements
+
+The project runs on a Debian 13 machine with ngspice 45, xschem, Magic, Netgen, KLayout and Python 3.11 as `python3`, and with the sky130A kit in `$PDK_ROOT`. Sign-off needs the `signoff` command. A run is signed off only when its last line is `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending.
+
+## Usage
+
+On a fresh machine, `make` sets up the virtual environment and then sizes designs/porbod/target.toml and builds every view and the GDS.
+
+```
+make
+make test
+```
+
+## Folders
+
+| Folder | Contents |
+|---|---|
+| padtripsizer/ | the Python package and its command |
+| designs/ | targets and sizes |
+| fits/ | fitted device data |
+| xschem/ | schematics and symbols |
+| netlist/ | netlists written from the schematics |
+| views/ | LEF and Verilog views |
+| benches/ | ngspice testbenches |
+| signoff/ | sign-off configurations, limits and the pending list |
+| tests/ | pytest tests, with cases/ (generated targets), fixtures/ (files from elsewhere) and faults/ (planted faults) |
+| doc/ | datasheets and the design review |
