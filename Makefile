@@ -9,7 +9,7 @@ GDS := build/gds/porbod.gds
 # because a copied tree (a planted fault) must use its own sources
 PADTRIP := $(PY) -m padtripsizer.cli
 
-.PHONY: all venv size netlist gds test signoff clean
+.PHONY: all venv size netlist layout rings gds test signoff clean
 .DELETE_ON_ERROR:
 
 all: $(STAMP)
@@ -30,9 +30,13 @@ size: $(STAMP)
 netlist: $(STAMP)
 	$(PADTRIP) netlist
 
-gds: $(STAMP)
+layout: $(STAMP)
 	$(PADTRIP) layout
+
+rings: $(STAMP)
 	$(PADTRIP) rings $(GDS)
+
+gds: layout rings
 
 test: $(STAMP)
 	$(PY) -m pytest

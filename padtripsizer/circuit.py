@@ -121,11 +121,23 @@ def devices(sizes):
 
     # reset latch: set while both triggers report a healthy supply, reset on bod unless masked
     out += nor2("XSO", "pob", "bob", "sb", logic["gate"], "logic")
-    out += inverter("XSI", "sb", "sn", logic["gate"], "logic")
+
+    # the set also needs VH up, so that nothing can set the latch while the
+    # detector is still off; the weak pull-up keeps that gate's static current low
+    gate, weak = logic["gate"], logic["set_pullup"]
+    out += [_mos("pmos", "XSNPA", "sn", "sb", "VDD", gate["wp"], gate["lp"], "logic"),
+            _mos("pmos", "XSNPB", "sn", "vh", "VDD", weak["w"], weak["l"], "logic"),
+            _mos("nmos", "XSNNA", "sn", "sb", "xsn_x", gate["wn"], gate["ln"], "logic"),
+            _mos("nmos", "XSNNB", "xsn_x", "vh", "VSS", gate["wn"], gate["ln"], "logic")]
     out += nand2("XRN", "bob", "maskb", "rn", logic["gate"], "logic")
     out += nand2("XLQ", "sn", "qb", "q", logic["gate"], "logic")
     out += nand2("XLB", "rn", "q", "qb", logic["gate"], "logic")
     out += inverter("XOUT", "qb", "RST_N", logic["output"], "logic")
+
+    # gate capacitors tip the latch into reset on a fast power-up
+    preset = logic["preset"]
+    out += [_mos("pmos", "XQBC", "VDD", "qb", "VDD", preset["w"], preset["l"], "logic"),
+            _mos("nmos", "XQC", "VSS", "q", "VSS", preset["w"], preset["l"], "logic")]
 
     # power-down, honoured only while released
     out += nand2("XPN", "PD", "q", "pdeb", logic["gate"], "logic")
@@ -138,3 +150,21 @@ def devices(sizes):
     out.append(_mos("nmos", "XKC", "VSS", "blk", "VSS", blank["wc"], blank["lc"], "logic"))
     out += inverter("XKI", "blk", "maskb", logic["gate"], "logic")
     return out
+
+
+def spice(sizes):
+    """The porbod subcircuit written straight from the device list, for the sizer's own runs."""
+    lines = [".subckt porbod " + " ".join(PORTS)]
+    for device in devices(sizes):
+        nets = " ".join(device.terminals())
+        if device.kind == "res":
+            lines.append(f"X{device.name} {nets} {device.model} L={device.l:g}")
+        elif device.kind == "cap":
+            lines.append(f"X{device.name} {nets} {device.model} W={device.w:g} L={device.l:g}")
+        else:
+            # the diffusion geometry of the kit's xschem symbol at nf=1, so that these runs match the schematic
+            area, perimeter, squares = device.w * 0.29, 2 * (device.w + 0.29), 0.29 / device.w
+            lines.append(f"X{device.name} {nets} {device.model} W={device.w:g} L={device.l:g} nf=1 "
+                         f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g} nrd={squares:g} nrs={squares:g}")
+    lines.append(".ends porbod")
+    return "\n".join(lines) + "\n"

@@ -6,7 +6,7 @@ COMMANDS = {
     "size": ("padtripsizer.size", "size a design from its target file"),
     "netlist": ("padtripsizer.netlist", "write the schematic, symbol and netlist"),
     "layout": ("padtripsizer.layout.block", "draw the block layout"),
-    "rings": ("padtripsizer.layout.rings", "add the guard rings to a GDS"),
+    "rings": ("padtripsizer.layout.rings", "check the guard rings of a GDS"),
     "check": ("padtripsizer.check", "check the sized design in ngspice"),
     "fit": ("padtripsizer.fit", "fit the device figures"),
     "cases": ("padtripsizer.cases", "run the test cases"),

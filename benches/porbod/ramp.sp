@@ -29,6 +29,7 @@ bcode0 code0 0 v = {phase} > 1.5 ? 0 : v(k0) * v(vdd)
 xdut vdd 0 vref code1 code0 pd rst_n porbod
 cload rst_n 0 1p
 bhalf half 0 v = v(vdd) / 2
+bmargin margin 0 v = v(rst_n) - v(half)
 
 .control
 set noaskquit
@@ -119,14 +120,41 @@ let n = 1
 if t_r[0] > t_f[1]
   echo Error: no release on the power-up
 end
+if t_p4 > t_r4
+  echo Error: no por trigger fall on the first slow brown-out
+end
 while n < 7
   if t_r[n] > t_f[n + 1]
     echo Error: cycle $&n released outside its cycle
   end
-  if t_a[n] > t_r[n]
-    echo Error: cycle $&n asserted after its release
-  end
   let n = n + 1
+end
+
+* once released, RST_N stays high until the next brown-out starts
+let gf0 = t_r0 + 2u
+meas tran g_0 min v(margin) from=$&gf0 to=$&t_f1
+let gf1 = t_r1 + 2u
+meas tran g_1 min v(margin) from=$&gf1 to=$&t_f2
+let gf2 = t_r2 + 2u
+meas tran g_2 min v(margin) from=$&gf2 to=$&t_f3
+let gf3 = t_r3 + 2u
+meas tran g_3 min v(margin) from=$&gf3 to=$&t_f4
+let gf4 = t_r4 + 2u
+meas tran g_4 min v(margin) from=$&gf4 to=$&t_f5
+let gf5 = t_r5 + 2u
+meas tran g_5 min v(margin) from=$&gf5 to=$&t_f6
+let gf6 = t_r6 + 2u
+meas tran g_6 min v(margin) from=$&gf6 to=$&t_f7
+let g_all = vector(7)
+let g_all[0] = g_0
+let g_all[1] = g_1
+let g_all[2] = g_2
+let g_all[3] = g_3
+let g_all[4] = g_4
+let g_all[5] = g_5
+let g_all[6] = g_6
+if vecmin(g_all) < 0
+  echo Error: RST_N fell again after a release
 end
 
 let step10_fast = bod00_fast - bod10_fast
@@ -147,8 +175,13 @@ meas tran t_s1 when v(vdd)=3.0 fall=1
 meas tran t_sa when v(rst_n)=v(half) fall=1 td=$&t_s1
 meas tran t_sr when v(rst_n)=v(half) rise=1 td=$&t_sa
 meas tran por_slow find v(vdd) at=$&t_sr
+let s_from = t_sr + 2u
+meas tran g_s min v(margin) from=$&s_from to=1250u
 if t_s0 > t_s1
   echo Error: no release on the second power-up
+end
+if g_s < 0
+  echo Error: RST_N fell again after the dip recovery
 end
 .endc
 

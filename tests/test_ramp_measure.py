@@ -1,0 +1,172 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from padtripsizer import spice
+from padtripsizer.spice import SimulationError
+
+BENCH = Path(__file__).resolve().parents[1] / "benches" / "porbod" / "ramp.sp"
+SUPPLY = ".param vdd=3.3 vref=1.0"
+
+# bench supply timing, in us and V/us
+POWER_UP = 143.478
+FAST_SLOPE = 3.3 / POWER_UP
+SLOW_SLOPE = FAST_SLOPE / 10
+DIP_PLATEAU = 50.0
+
+CROSSINGS = {"00": 2.40, "10": 2.15, "11": 1.90}
+RELEASE = 2.75
+POR_FALL = 2.52
+LEVEL = 0.005
+DELAY = 0.3
+
+FIGURES = ["por_fast", "bod00_fast", "bod10_fast", "bod11_fast", "bod00_slow", "bod10_slow",
+           "bod11_slow", "por_slow", "por_fall", "delay00", "delay10", "delay11",
+           "step10_fast", "step11_fast", "step10_slow", "step11_slow"]
+
+
+def pulses(windows, node):
+    """PWL of time that is 1 inside each (start, stop) window in us, with 0.1 us edges."""
+    points = ["0 0"]
+    for start, stop in sorted(windows):
+        points += [f"{start - 0.05}u 0", f"{start + 0.05}u 1", f"{stop - 0.05}u 1", f"{stop + 0.05}u 0"]
+    return f"v{node} {node} vss pwl({' '.join(points)})"
+
+
+def stand_in(levels=CROSSINGS, release=RELEASE, por_fall=POR_FALL, high=(), low=(), dip_low=(), pob_low=()):
+    """Ideal porbod: a hysteretic level detector on VDD with its assert level picked by CODE.
+
+    The detector output moves linearly across a 20 mV band around each level, so every edge is
+    resolved to well under 1 mV at 23 V/ms. Its latch changes state only at the far side of a
+    band, where both branches give the same output, so the output never jumps. The windows
+    force RST_N high or low over stretches of the first transient (high, low) or the
+    shallow-dip transient (dip_low), or hold POB low (pob_low), to remove or add edges.
+    """
+    band = "min(max((v(vdd, vss) - {}) / 0.02 + 0.5, 0), 1)"
+    one = "(v(code1, vss) > v(vdd, vss) / 2)"
+    zero = "(v(code0, vss) > v(vdd, vss) / 2)"
+    return "\n".join([
+        ".subckt porbod vdd vss vref code1 code0 pd rst_n",
+        f"blevel level vss v = {one} ? ({zero} ? {levels['11']} : {levels['10']}) : {levels['00']}",
+        f"bup up vss v = {band.format(release)}",
+        f"bdown down vss v = {band.format('v(level, vss)')}",
+        "bstate state vss v = v(up, vss) > 0.999 ? 1 : v(down, vss) < 0.001 ? 0 : v(held, vss)",
+        "rheld state held 100",
+        "cheld held vss 1n",
+        "bgate gate vss v = v(held, vss) > 0.5 ? v(down, vss) : v(up, vss)",
+        pulses(high, "high"),
+        pulses(low, "low"),
+        pulses(dip_low, "diplow"),
+        pulses(pob_low, "poblow"),
+        "bforce force vss v = (2 - {phase}) * (v(high, vss) - v(low, vss)) - ({phase} - 1) * v(diplow, vss)",
+        "bout rst_n vss v = v(vdd, vss) * min(max(v(gate, vss) + v(force, vss), 0), 1)",
+        f"bpob pob vss v = v(vdd, vss) * max(1 - {band.format(por_fall)} - v(poblow, vss), 0)",
+        ".ends",
+    ])
+
+
+def deck(**stand_in_options):
+    title, body = BENCH.read_text().split("\n", 1)
+    return "\n".join([title, SUPPLY, stand_in(**stand_in_options), body])
+
+
+def run(folder, **stand_in_options):
+    return spice.run(deck(**stand_in_options), folder, expect=FIGURES, name="ramp")
+
+
+def printed(folder, name):
+    """Every value the bench printed under a name, in order (the runner keeps only the last)."""
+    line = re.compile(rf"^\s*{name}\s*=\s*(\S+)", re.IGNORECASE | re.MULTILINE)
+    return [float(value) for value in line.findall((folder / "ramp.log").read_text())]
+
+
+def falling(level, crossing):
+    """us from VDD falling through the crossing to an assert at level on the fast ramp."""
+    return (crossing - level) / FAST_SLOPE
+
+
+def recovery(level, dip):
+    """us from an assert at level on the slow dip to the release on its way back up."""
+    return (level - dip + RELEASE - dip) / SLOW_SLOPE + DIP_PLATEAU
+
+
+def test_deck_keeps_bench_title_line():
+    title = BENCH.read_text().splitlines()[0]
+    assert title.startswith("*")
+    assert deck().splitlines()[:2] == [title, SUPPLY]
+
+
+def test_missing_supply_params_fail(tmp_path, ngspice):
+    with pytest.raises(SimulationError, match="ngspice reported"):
+        spice.run(deck().replace(SUPPLY + "\n", ""), tmp_path / "no-supply", expect=FIGURES, name="ramp")
+
+
+def test_clean_levels_match_hand_values(tmp_path, ngspice):
+    folder = tmp_path / "clean"
+    values = run(folder)
+
+    for code, level in CROSSINGS.items():
+        for speed in ("fast", "slow"):
+            assert values[f"bod{code}_{speed}"] == pytest.approx(level, abs=LEVEL)
+        assert values[f"delay{code}"] == pytest.approx(0, abs=DELAY)
+    assert values["por_fall"] == pytest.approx(POR_FALL, abs=LEVEL)
+
+    # power-up and three fast releases, three slow releases and the dip recovery
+    assert printed(folder, "por_fast") == pytest.approx([RELEASE] * 4, abs=LEVEL)
+    assert printed(folder, "por_slow") == pytest.approx([RELEASE] * 4, abs=LEVEL)
+
+    for speed in ("fast", "slow"):
+        assert values[f"step10_{speed}"] == pytest.approx(
+            values[f"bod00_{speed}"] - values[f"bod10_{speed}"], abs=1e-6)
+        assert values[f"step11_{speed}"] == pytest.approx(
+            values[f"bod10_{speed}"] - values[f"bod11_{speed}"], abs=1e-6)
+        assert values[f"step10_{speed}"] == pytest.approx(0.25, abs=2 * LEVEL)
+        assert values[f"step11_{speed}"] == pytest.approx(0.25, abs=2 * LEVEL)
+
+
+def test_early_and_late_asserts_sign_the_delays(tmp_path, ngspice):
+    levels = {"00": 2.45, "10": 2.12, "11": 1.90}
+    folder = tmp_path / "delays"
+    values = run(folder, levels=levels)
+
+    for code, level in levels.items():
+        assert values[f"bod{code}_fast"] == pytest.approx(level, abs=LEVEL)
+        assert values[f"bod{code}_slow"] == pytest.approx(level, abs=LEVEL)
+        assert values[f"delay{code}"] == pytest.approx(falling(level, CROSSINGS[code]), abs=DELAY)
+    assert values["delay00"] < -1.5
+    assert values["delay10"] > 1.0
+    assert re.search(r"^delay00 = -\d", (folder / "ramp.log").read_text(), re.MULTILINE)
+
+    # unequal steps, so a swapped difference shows
+    for speed in ("fast", "slow"):
+        assert values[f"step10_{speed}"] == pytest.approx(0.33, abs=2 * LEVEL)
+        assert values[f"step11_{speed}"] == pytest.approx(0.22, abs=2 * LEVEL)
+
+    # the dip follows the measured code-00 level, not the bench default of 2.38 V
+    dip = levels["00"] - 0.02
+    assert printed(folder, "t_sr")[-1] - printed(folder, "t_sa")[-1] == pytest.approx(
+        recovery(levels["00"], dip) * 1e-6, abs=0.5e-6)
+
+
+@pytest.mark.parametrize("faults, message", [
+    pytest.param({"high": [(620, 900)]}, "cycle 2 released outside", id="no-assert-fast-code10"),
+    pytest.param({"high": [(980, 1250)]}, "cycle 3 released outside", id="no-assert-fast-code11"),
+    pytest.param({"low": [(3000, 4000)]}, "cycle 5 released outside", id="release-late-slow-code10"),
+    pytest.param({"low": [(3000, 5400)]}, r"t_r5 when .* failed", id="no-release-slow-code10"),
+    pytest.param({"dip_low": [(700, 1300)]}, r"t_sr when .* failed", id="no-dip-recovery"),
+])
+def test_missing_edge_voids_run(tmp_path, ngspice, faults, message):
+    with pytest.raises(SimulationError, match=message):
+        run(tmp_path / "missing", **faults)
+
+
+def test_missing_por_fall_on_first_slow_fall_voids_run(tmp_path, ngspice):
+    with pytest.raises(SimulationError, match="no por trigger fall"):
+        run(tmp_path / "por-fall", pob_low=[(1400, 2500)])
+
+
+def test_early_release_on_power_up_voids_run(tmp_path, ngspice):
+    early = 1.2 / FAST_SLOPE
+    with pytest.raises(SimulationError, match="RST_N fell again"):
+        run(tmp_path / "early", high=[(early, early + 30)])
