@@ -66,7 +66,7 @@ def read_target(path):
                 raise SizeError(f"{path}: {table}.{key} must be a number, not {value!r}")
     levels = target["levels"]
     order = [levels["por_release"], levels["bod00"], levels["bod10"], levels["bod11"]]
-    if any(high - low < 0.05 for high, low in zip(order, order[1:])):
+    if any(high - low < 0.05 - 1e-9 for high, low in zip(order, order[1:])):
         raise SizeError(f"{path}: levels must fall by 50 mV or more from por_release to bod00, bod10 and bod11")
     return target
 

@@ -1,0 +1,1 @@
+"""Layout of porbod: primitives, floorplan and the guard-ring check."""

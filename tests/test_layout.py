@@ -1,0 +1,146 @@
+import copy
+import json
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from padtripsizer import circuit
+from padtripsizer.layout import block, layers, rings
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+@pytest.fixture(scope="module")
+def sizes():
+    return json.loads((ROOT / "designs/porbod/sizes.json").read_text())
+
+
+def scaled(sizes, change):
+    """A copy of sizes with change(key, value) applied to every number."""
+    out = copy.deepcopy(sizes)
+
+    def walk(part):
+        for key, value in part.items():
+            if isinstance(value, dict):
+                walk(value)
+            elif isinstance(value, (int, float)) and not isinstance(value, bool):
+                part[key] = change(key, value)
+
+    walk(out)
+    return out
+
+
+def smallest(key, value):
+    if key == "r_w":
+        return 0.35
+    if key.startswith("r") and key.endswith("_l"):
+        return 5.0
+    if key.startswith("ct"):
+        return 5.0
+    return 0.42 if key.startswith("w") else 0.5 if key.startswith("l") else value
+
+
+def largest(key, value):
+    if key == "r_w":
+        return 1.41
+    if key.startswith("r") and key.endswith("_l"):
+        return 200.0
+    if key.startswith("ct"):
+        return 40.0
+    return 40.0 if key.startswith("w") else 25.0 if key.startswith("l") else value
+
+
+def widest(key, value):
+    if key == "r_w":
+        return 0.69
+    return value
+
+
+def read(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    return layout, layout.top_cell()
+
+
+@pytest.mark.parametrize("variant", ["today", "smallest", "largest", "r_0p69"])
+def test_drawing_holds_every_device_and_its_predicted_area(sizes, variant, tmp_path):
+    chosen = {"today": sizes, "smallest": scaled(sizes, smallest), "largest": scaled(sizes, largest),
+              "r_0p69": scaled(sizes, widest)}[variant]
+    path = tmp_path / "porbod.gds"
+    block.build(chosen, path)
+    layout, top = read(path)
+    assert top.name == "porbod"
+    assert top.dbbox().area() == pytest.approx(block.area(chosen), abs=1e-6)
+
+    regions, _ = rings.load(path)
+    found, findings = rings.check(regions, layout.dbu)
+    mos = [device for device in circuit.devices(chosen) if device.kind in ("nmos", "pmos")]
+    assert len(found) == len(mos)
+    assert not findings, [str(finding) for finding in findings]
+
+
+def test_ports_are_labelled_on_met1_in_the_top_cell(sizes, tmp_path):
+    path = tmp_path / "porbod.gds"
+    block.build(sizes, path)
+    layout, top = read(path)
+    metal = db.Region(top.shapes(layout.layer(*layers.MET1)))
+    texts = {}
+    for shape in top.shapes(layout.layer(*layers.LABEL["met1"])).each():
+        if shape.is_text():
+            texts[shape.text.string] = shape.text.trans.disp
+    assert set(circuit.PORTS) <= set(texts)
+    for name in circuit.PORTS:
+        point = texts[name]
+        assert not metal.interacting(db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))).is_empty(), name
+
+
+def test_area_never_shrinks_with_a_larger_capacitor(sizes):
+    small = scaled(sizes, lambda key, value: 5.0 if key.startswith("ct") else value)
+    large = scaled(sizes, lambda key, value: 40.0 if key.startswith("ct") else value)
+    assert block.area(large) >= 40.28 * 40.28
+    assert block.area(small) <= block.area(large)
+
+
+@pytest.mark.parametrize("key, good, bad", [("w", 0.42, 0.415), ("l", 0.5, 0.495)])
+def test_transistor_limits(sizes, key, good, bad):
+    def set_first(value):
+        chosen = copy.deepcopy(sizes)
+        chosen["logic"]["gate"][key + "n"] = value
+        return chosen
+
+    assert block.area(set_first(good)) > 0
+    with pytest.raises(block.LayoutError):
+        block.area(set_first(bad))
+
+
+@pytest.mark.parametrize("width, allowed", [(0.35, True), (0.36, False), (5.73, True), (5.74, False)])
+def test_resistor_widths(sizes, width, allowed):
+    chosen = copy.deepcopy(sizes)
+    chosen["detector"]["r_w"] = width
+    if allowed:
+        assert block.area(chosen) > 0
+    else:
+        with pytest.raises(block.LayoutError):
+            block.area(chosen)
+
+
+def test_split_puts_each_item_where_it_is_narrower_in_either_order():
+    items = [("a", 5000, 1000), ("b", 1000, 5000)]
+    for ordered in (items, items[::-1]):
+        sums, where = block.split(ordered, [0, 0])
+        assert where == {"a": 1, "b": 0}
+        assert sums == [1000, 1000]
+
+
+def test_split_refuses_an_item_that_fits_no_row():
+    assert block.split([("a", None, None)], [0, 0]) is None
+
+
+def test_main_reports_bad_input(tmp_path, capsys):
+    garbled = tmp_path / "sizes.json"
+    garbled.write_text("{ not json")
+    assert block.main([str(garbled), str(tmp_path / "out.gds")]) != 0
+    assert block.main([str(tmp_path / "absent.json"), str(tmp_path / "out.gds")]) != 0
+    assert "block:" in capsys.readouterr().err
+    assert not (tmp_path / "out.gds").exists()

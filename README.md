@@ -15,6 +15,8 @@ make
 make test
 ```
 
+`make signoff` runs `signoff run signoff/porbod.toml` on what `make` has built and keeps a copy of its figures in build/values.csv. signoff/pending lists every row, cell and fault of the specification that is not met or not built yet, with its reason and best figure. CI (.ci/run) runs the tests, the build and the whole sign-off, and prints that list.
+
 ## Folders
 
 | Folder | Contents |
