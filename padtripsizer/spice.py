@@ -49,8 +49,20 @@ def limit_steps(deck, steps):
     return deck
 
 
-def errors(text):
-    return [line.strip() for line in text.splitlines() if any(pattern.search(line) for pattern in _ERRORS)]
+_FAILED_MEASURE = re.compile(r"error: measure\s+(\S+)|^\s*\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!?\s*$", re.IGNORECASE)
+
+
+def errors(text, may_fail=()):
+    """Error lines of a log; a failed measure is one too, unless may_fail names it."""
+    allowed = {name.lower() for name in may_fail}
+    found = []
+    for line in text.splitlines():
+        failed = _FAILED_MEASURE.search(line)
+        if failed and (failed.group(1) or failed.group(2)).lower() in allowed:
+            continue
+        if any(pattern.search(line) for pattern in _ERRORS):
+            found.append(line.strip())
+    return found
 
 
 def figures(text):
@@ -72,7 +84,7 @@ def number(name, text):
     return value
 
 
-def run(deck, folder, expect=(), name="bench", steps=STEPS, timeout=WALL_CLOCK, seed=1):
+def run(deck, folder, expect=(), name="bench", steps=STEPS, timeout=WALL_CLOCK, seed=1, may_fail=()):
     """Run a deck in its own folder and return its printed figures, keyed in lower case as ngspice prints them."""
     ngspice = shutil.which("ngspice")
     if ngspice is None:
@@ -103,7 +115,7 @@ def run(deck, folder, expect=(), name="bench", steps=STEPS, timeout=WALL_CLOCK, 
 
     if re.search(r"condition met: stop\s+after", output):
         raise SimulationError(f"{deck_file}: ngspice ran past {steps} steps (see {log})")
-    problems = errors(output)
+    problems = errors(output, may_fail)
     if problems:
         shown = "\n  ".join(problems[:10])
         raise SimulationError(f"{deck_file}: ngspice reported\n  {shown}\n(see {log})")

@@ -1,4 +1,5 @@
 import re
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -6,7 +7,10 @@ import pytest
 from padtripsizer import spice
 from padtripsizer.spice import SimulationError
 
-BENCH = Path(__file__).resolve().parents[1] / "benches" / "porbod" / "ramp.sp"
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / "benches" / "porbod" / "ramp.sp"
+MAY_FAIL = next(bench["may_fail"] for bench in tomllib.loads((ROOT / "signoff" / "porbod.toml").read_text())["bench"]
+                if bench["name"] == "ramp")
 SUPPLY = ".param vdd=3.3 vref=1.0"
 
 # bench supply timing, in us and V/us
@@ -72,7 +76,7 @@ def deck(**stand_in_options):
 
 
 def run(folder, **stand_in_options):
-    return spice.run(deck(**stand_in_options), folder, expect=FIGURES, name="ramp")
+    return spice.run(deck(**stand_in_options), folder, expect=FIGURES, name="ramp", may_fail=MAY_FAIL)
 
 
 def printed(folder, name):
@@ -149,16 +153,32 @@ def test_early_and_late_asserts_sign_the_delays(tmp_path, ngspice):
         recovery(levels["00"], dip) * 1e-6, abs=0.5e-6)
 
 
-@pytest.mark.parametrize("faults, message", [
-    pytest.param({"high": [(620, 900)]}, "cycle 2 released outside", id="no-assert-fast-code10"),
-    pytest.param({"high": [(980, 1250)]}, "cycle 3 released outside", id="no-assert-fast-code11"),
-    pytest.param({"low": [(3000, 4000)]}, "cycle 5 released outside", id="release-late-slow-code10"),
-    pytest.param({"low": [(3000, 5400)]}, r"t_r5 when .* failed", id="no-release-slow-code10"),
-    pytest.param({"dip_low": [(700, 1300)]}, r"t_sr when .* failed", id="no-dip-recovery"),
+def test_missing_assert_prints_the_lowest_vdd_of_its_cycle(tmp_path, ngspice):
+    folder = tmp_path / "no-assert"
+    values = run(folder, high=[(620, 900)])
+    assert values["bod10_fast"] == pytest.approx(0.6, abs=LEVEL)
+    # the delay runs to the end of the cycle, far past the 50 us limit
+    assert values["delay10"] > 200
+    # a cycle that never asserts has no release, so one fast release fewer
+    assert printed(folder, "por_fast") == pytest.approx([RELEASE] * 3, abs=LEVEL)
+    assert values["bod11_fast"] == pytest.approx(CROSSINGS["11"], abs=LEVEL)
+
+
+def test_missing_assert_on_a_slow_cycle(tmp_path, ngspice):
+    values = run(tmp_path / "no-assert-slow", high=[(3900, 5300)])
+    assert values["bod11_slow"] == pytest.approx(1.6, abs=LEVEL)
+    assert values["step11_slow"] == pytest.approx(CROSSINGS["10"] - 1.6, abs=2 * LEVEL)
+
+
+@pytest.mark.parametrize("faults, position", [
+    pytest.param({"low": [(3000, 4000)]}, 1, id="release-late-slow-code10"),
+    pytest.param({"low": [(3000, 5400)]}, 1, id="no-release-slow-code10"),
+    pytest.param({"dip_low": [(700, 1300)]}, 3, id="no-dip-recovery"),
 ])
-def test_missing_edge_voids_run(tmp_path, ngspice, faults, message):
-    with pytest.raises(SimulationError, match=message):
-        run(tmp_path / "missing", **faults)
+def test_missing_release_prints_the_top(tmp_path, ngspice, faults, position):
+    folder = tmp_path / "no-release"
+    run(folder, **faults)
+    assert printed(folder, "por_slow")[position] == pytest.approx(3.3, abs=LEVEL)
 
 
 def test_missing_por_fall_on_first_slow_fall_voids_run(tmp_path, ngspice):

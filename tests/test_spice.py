@@ -156,3 +156,21 @@ def test_clean_log_has_no_errors(tmp_path, ngspice):
 def test_number_rejects_garbage(text):
     with pytest.raises(SimulationError):
         spice.number("v", text)
+
+
+def test_failed_measure_passes_only_where_listed(tmp_path):
+    deck = """failed measure that the deck expects
+v1 a 0 pwl(0 0 1m 1)
+r1 a 0 1k
+.control
+tran 10u 1m
+let t_x = 1
+meas tran t_x when v(a)=5 rise=1
+meas tran t_y when v(a)=0.5 rise=1
+.endc
+.end
+"""
+    found = spice.run(deck, tmp_path / "listed", expect=["t_y"], may_fail=["t_x"])
+    assert found["t_y"] == pytest.approx(0.5e-3, rel=1e-3)
+    with pytest.raises(spice.SimulationError, match="t_x"):
+        spice.run(deck, tmp_path / "unlisted", expect=["t_y"], may_fail=["t_z"])

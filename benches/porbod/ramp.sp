@@ -35,133 +35,114 @@ bmargin margin 0 v = v(rst_n) - v(half)
 set noaskquit
 tran 0.1u 5390u 0 0.5u
 
-* cycle starts: each fall of VDD through 3.0 V
+* cycle starts: each fall of VDD through 3.0 V; the last cycle ends with the run
 meas tran t_up when v(vdd)=0.9 rise=1
-meas tran t_f1 when v(vdd)=3.0 fall=1
-meas tran t_f2 when v(vdd)=3.0 fall=2
-meas tran t_f3 when v(vdd)=3.0 fall=3
-meas tran t_f4 when v(vdd)=3.0 fall=4
-meas tran t_f5 when v(vdd)=3.0 fall=5
-meas tran t_f6 when v(vdd)=3.0 fall=6
-let t_f7 = 5390u
-
-* power-up release
-meas tran t_r0 when v(rst_n)=v(half) rise=1 td=$&t_up
-meas tran por_fast find v(vdd) at=$&t_r0
-
-* fast brown-outs: code 00, 10, 11
-meas tran t_a1 when v(rst_n)=v(half) fall=1 td=$&t_f1
-meas tran bod00_fast find v(vdd) at=$&t_a1
-meas tran t_c1 when v(vdd)=2.40 fall=1 td=$&t_f1
-let delay00 = (t_a1 - t_c1) * 1e6
-print delay00
-meas tran t_r1 when v(rst_n)=v(half) rise=1 td=$&t_a1
-meas tran por_fast find v(vdd) at=$&t_r1
-
-meas tran t_a2 when v(rst_n)=v(half) fall=1 td=$&t_f2
-meas tran bod10_fast find v(vdd) at=$&t_a2
-meas tran t_c2 when v(vdd)=2.15 fall=1 td=$&t_f2
-let delay10 = (t_a2 - t_c2) * 1e6
-print delay10
-meas tran t_r2 when v(rst_n)=v(half) rise=1 td=$&t_a2
-meas tran por_fast find v(vdd) at=$&t_r2
-
-meas tran t_a3 when v(rst_n)=v(half) fall=1 td=$&t_f3
-meas tran bod11_fast find v(vdd) at=$&t_a3
-meas tran t_c3 when v(vdd)=1.90 fall=1 td=$&t_f3
-let delay11 = (t_a3 - t_c3) * 1e6
-print delay11
-meas tran t_r3 when v(rst_n)=v(half) rise=1 td=$&t_a3
-meas tran por_fast find v(vdd) at=$&t_r3
-
-* slow brown-outs: code 00, 10, 11, and the falling trip of the por trigger
-meas tran t_p4 when v(xdut.pob)=v(half) rise=1 td=$&t_f4
-meas tran por_fall find v(vdd) at=$&t_p4
-meas tran t_a4 when v(rst_n)=v(half) fall=1 td=$&t_f4
-meas tran bod00_slow find v(vdd) at=$&t_a4
-meas tran t_r4 when v(rst_n)=v(half) rise=1 td=$&t_a4
-meas tran por_slow find v(vdd) at=$&t_r4
-
-meas tran t_a5 when v(rst_n)=v(half) fall=1 td=$&t_f5
-meas tran bod10_slow find v(vdd) at=$&t_a5
-meas tran t_r5 when v(rst_n)=v(half) rise=1 td=$&t_a5
-meas tran por_slow find v(vdd) at=$&t_r5
-
-meas tran t_a6 when v(rst_n)=v(half) fall=1 td=$&t_f6
-meas tran bod11_slow find v(vdd) at=$&t_a6
-meas tran t_r6 when v(rst_n)=v(half) rise=1 td=$&t_a6
-meas tran por_slow find v(vdd) at=$&t_r6
-
-* each edge must fall inside its own cycle
-let t_a = vector(7)
-let t_r = vector(7)
 let t_f = vector(8)
-let t_f[1] = t_f1
-let t_f[2] = t_f2
-let t_f[3] = t_f3
-let t_f[4] = t_f4
-let t_f[5] = t_f5
-let t_f[6] = t_f6
-let t_f[7] = t_f7
-let t_a[1] = t_a1
-let t_a[2] = t_a2
-let t_a[3] = t_a3
-let t_a[4] = t_a4
-let t_a[5] = t_a5
-let t_a[6] = t_a6
-let t_r[0] = t_r0
-let t_r[1] = t_r1
-let t_r[2] = t_r2
-let t_r[3] = t_r3
-let t_r[4] = t_r4
-let t_r[5] = t_r5
-let t_r[6] = t_r6
-let n = 1
-if t_r[0] > t_f[1]
-  echo Error: no release on the power-up
+let t_f[0] = t_up
+let t_f[7] = 5390u
+let k = 1
+while k < 7
+  meas tran t_fall when v(vdd)=3.0 fall=$&k
+  let t_f[k] = t_fall
+  let k = k + 1
 end
-if t_p4 > t_r4
-  echo Error: no por trigger fall on the first slow brown-out
+
+* power-up release, searched inside its own window; none up to the top prints the top
+let t_r = vector(7)
+meas tran top max v(vdd)
+set top = $&top
+let nominal = vector(4)
+let nominal[1] = 2.40
+let nominal[2] = 2.15
+let nominal[3] = 1.90
+let t_rel = 1
+meas tran t_rel when v(margin)=0 rise=1 td=$&t_up
+let t_end = t_f[1]
+if t_rel < t_end
+  meas tran por_fast find v(vdd) at=$&t_rel
+else
+  let t_rel = t_end
+  let por_fast = $top
+  print por_fast
 end
-while n < 7
-  if t_r[n] > t_f[n + 1]
-    echo Error: cycle $&n released outside its cycle
+let t_r[0] = t_rel
+
+* each brown-out: the assert inside its cycle, or the cycle's lowest VDD where none
+* comes, then the release, or the top where none comes; a cycle that never asserts
+* has no release to measure
+let k = 1
+let step = vector(7)
+foreach code 00 10 11 00 10 11
+  let t_start = t_f[k]
+  let t_end = t_f[k + 1]
+  if k < 4
+    set rate = fast
+  else
+    set rate = slow
   end
-  let n = n + 1
+  meas tran bottom min v(vdd) from=$&t_start to=$&t_end
+  let t_as = 1
+  meas tran t_as when v(margin)=0 fall=1 td=$&t_start
+  if t_as < t_end
+    meas tran level find v(vdd) at=$&t_as
+  else
+    let t_as = t_end
+    let level = bottom
+  end
+  let bod{$code}_{$rate} = level
+  print bod{$code}_{$rate}
+  let step[k] = level
+  if k < 4
+    let crossing = nominal[k]
+    meas tran t_cross when v(vdd)=$&crossing fall=1 td=$&t_start
+    let delay{$code} = (t_as - t_cross) * 1e6
+    print delay{$code}
+  end
+  let t_r[k] = t_end
+  if t_as < t_end
+    let t_rel = 1
+    meas tran t_rel when v(margin)=0 rise=1 td=$&t_as
+    if t_rel < t_end
+      meas tran por_{$rate} find v(vdd) at=$&t_rel
+      let t_r[k] = t_rel
+    else
+      let por_{$rate} = $top
+      print por_{$rate}
+    end
+  end
+  let k = k + 1
+end
+
+let step10_fast = step[1] - step[2]
+let step11_fast = step[2] - step[3]
+let step10_slow = step[4] - step[5]
+let step11_slow = step[5] - step[6]
+print step10_fast step11_fast step10_slow step11_slow
+
+* the falling trip of the por trigger on the first slow brown-out
+let t_start = t_f[4]
+let t_end = t_f[5]
+let t_pf = 1
+meas tran t_pf when v(xdut.pob)=v(half) rise=1 td=$&t_start
+if t_pf < t_end
+  meas tran por_fall find v(vdd) at=$&t_pf
+else
+  echo Error: no por trigger fall on the first slow brown-out
 end
 
 * once released, RST_N stays high until the next brown-out starts
-let gf0 = t_r0 + 2u
-meas tran g_0 min v(margin) from=$&gf0 to=$&t_f1
-let gf1 = t_r1 + 2u
-meas tran g_1 min v(margin) from=$&gf1 to=$&t_f2
-let gf2 = t_r2 + 2u
-meas tran g_2 min v(margin) from=$&gf2 to=$&t_f3
-let gf3 = t_r3 + 2u
-meas tran g_3 min v(margin) from=$&gf3 to=$&t_f4
-let gf4 = t_r4 + 2u
-meas tran g_4 min v(margin) from=$&gf4 to=$&t_f5
-let gf5 = t_r5 + 2u
-meas tran g_5 min v(margin) from=$&gf5 to=$&t_f6
-let gf6 = t_r6 + 2u
-meas tran g_6 min v(margin) from=$&gf6 to=$&t_f7
-let g_all = vector(7)
-let g_all[0] = g_0
-let g_all[1] = g_1
-let g_all[2] = g_2
-let g_all[3] = g_3
-let g_all[4] = g_4
-let g_all[5] = g_5
-let g_all[6] = g_6
-if vecmin(g_all) < 0
-  echo Error: RST_N fell again after a release
+let k = 0
+while k < 7
+  let t_from = t_r[k] + 2u
+  let t_end = t_f[k + 1]
+  if t_from < t_end
+    meas tran held min v(margin) from=$&t_from to=$&t_end
+    if held < 0
+      echo Error: RST_N fell again after release $&k
+    end
+  end
+  let k = k + 1
 end
-
-let step10_fast = bod00_fast - bod10_fast
-let step11_fast = bod10_fast - bod11_fast
-let step10_slow = bod00_slow - bod10_slow
-let step11_slow = bod10_slow - bod11_slow
-print step10_fast step11_fast step10_slow step11_slow
 
 * shallow brown-out: a code-00 dip that stops 20 mV under the level just measured
 let dip = bod00_slow - 0.02
@@ -170,18 +151,30 @@ alterparam dip = $&dip
 reset
 tran 0.1u 1250u 0 0.5u
 meas tran t_u2 when v(vdd)=0.9 rise=1
-meas tran t_s0 when v(rst_n)=v(half) rise=1 td=$&t_u2
 meas tran t_s1 when v(vdd)=3.0 fall=1
-meas tran t_sa when v(rst_n)=v(half) fall=1 td=$&t_s1
-meas tran t_sr when v(rst_n)=v(half) rise=1 td=$&t_sa
-meas tran por_slow find v(vdd) at=$&t_sr
-let s_from = t_sr + 2u
-meas tran g_s min v(margin) from=$&s_from to=1250u
+let t_s0 = 1
+meas tran t_s0 when v(margin)=0 rise=1 td=$&t_u2
 if t_s0 > t_s1
   echo Error: no release on the second power-up
 end
-if g_s < 0
-  echo Error: RST_N fell again after the dip recovery
+let t_sa = 1
+meas tran t_sa when v(margin)=0 fall=1 td=$&t_s1
+if t_sa > 1250u
+  echo Error: the shallow brown-out did not assert
+else
+  let t_sr = 1
+  meas tran t_sr when v(margin)=0 rise=1 td=$&t_sa
+  if t_sr > 1250u
+    let por_slow = $top
+    print por_slow
+  else
+    meas tran por_slow find v(vdd) at=$&t_sr
+    let s_from = t_sr + 2u
+    meas tran g_s min v(margin) from=$&s_from to=1250u
+    if g_s < 0
+      echo Error: RST_N fell again after the dip recovery
+    end
+  end
 end
 .endc
 
