@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of porbod was reviewed before the first sizing. Each finding below gives the failing case, its
+Each finding below is a failing case found in the plan of porbod before the first sizing, with its
 severity, what the design does about it and the test or run that covers it. A run named here is one of
 the project's own commands; rows are those of signoff/porbod.toml and its included specification.
 
@@ -46,9 +46,10 @@ the project's own commands; rows are those of signoff/porbod.toml and its includ
      - A missing release or assert only shortened the list of printed values; an early assert gives a
        negative delay.
      - high
-     - Every edge of the ramp testbench is found by index inside its cycle and used by a later line; an
-       edge outside its cycle, a second fall after a release or a missing POR trigger fall echoes an
-       error, which voids the run. The delays are listed in as_printed.
+     - Every edge of the ramp testbench is searched inside its own cycle and used by a later line. A
+       missing assert prints the lowest VDD of its cycle and a delay to the end of the cycle, and a
+       missing or unsteady release prints the top of the ramp, so each missing edge gives a figure
+       that fails its row instead of a shorter list. The delays are listed in as_printed.
      - tests/test_ramp_measure.py (edges before, after, missing and early, on ideal stand-ins).
    * - 6
      - The shallow brown-out fell below the POR falling trip, so a swapped trip order would release

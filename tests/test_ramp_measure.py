@@ -17,7 +17,7 @@ SUPPLY = ".param vdd=3.3 vref=1.0"
 POWER_UP = 143.478
 FAST_SLOPE = 3.3 / POWER_UP
 SLOW_SLOPE = FAST_SLOPE / 10
-DIP_PLATEAU = 50.0
+DIP_PLATEAU = 200.0
 
 CROSSINGS = {"00": 2.40, "10": 2.15, "11": 1.90}
 RELEASE = 2.75
@@ -181,12 +181,15 @@ def test_missing_release_prints_the_top(tmp_path, ngspice, faults, position):
     assert printed(folder, "por_slow")[position] == pytest.approx(3.3, abs=LEVEL)
 
 
-def test_missing_por_fall_on_first_slow_fall_voids_run(tmp_path, ngspice):
-    with pytest.raises(SimulationError, match="no por trigger fall"):
-        run(tmp_path / "por-fall", pob_low=[(1400, 2500)])
+def test_missing_por_fall_prints_the_lowest_vdd_of_its_cycle(tmp_path, ngspice):
+    values = run(tmp_path / "por-fall", pob_low=[(1400, 2500)])
+    assert values["por_fall"] == pytest.approx(2.1, abs=LEVEL)
 
 
-def test_early_release_on_power_up_voids_run(tmp_path, ngspice):
+def test_early_release_on_power_up_prints_a_failing_release(tmp_path, ngspice):
     early = 1.2 / FAST_SLOPE
-    with pytest.raises(SimulationError, match="RST_N fell again"):
-        run(tmp_path / "early", high=[(early, early + 30)])
+    folder = tmp_path / "early"
+    run(folder, high=[(early, early + 30)])
+    releases = printed(folder, "por_fast")
+    assert releases[0] == pytest.approx(1.2, abs=0.02)
+    assert 3.3 in [round(value, 3) for value in releases]

@@ -12,9 +12,10 @@ vfirst w1 0 pwl(0 0 143.478u {vdd} 243.478u {vdd}
 + 4551.304u 1.6 5290.435u {vdd} 5390.435u {vdd})
 
 * second transient: power-up, then a code-00 dip that stops 20 mV under the bod00 level
+* and stays there for 200 us, so that a slow VL still settles
 vsecond w2 0 pwl(0 0 143.478u {vdd} 243.478u {vdd}
-+ {243.478u + (vdd - dip) / 2.3k} {dip} {293.478u + (vdd - dip) / 2.3k} {dip}
-+ {293.478u + 2 * (vdd - dip) / 2.3k} {vdd} {393.478u + 2 * (vdd - dip) / 2.3k} {vdd})
++ {243.478u + (vdd - dip) / 2.3k} {dip} {443.478u + (vdd - dip) / 2.3k} {dip}
++ {443.478u + 2 * (vdd - dip) / 2.3k} {vdd} {543.478u + 2 * (vdd - dip) / 2.3k} {vdd})
 
 bsupply vdd 0 v = {phase} > 1.5 ? v(w2) : v(w1)
 vref vref 0 {vref}
@@ -127,10 +128,11 @@ meas tran t_pf when v(xdut.pob)=v(half) rise=1 td=$&t_start
 if t_pf < t_end
   meas tran por_fall find v(vdd) at=$&t_pf
 else
-  echo Error: no por trigger fall on the first slow brown-out
+  meas tran por_fall min v(vdd) from=$&t_start to=$&t_end
 end
 
-* once released, RST_N stays high until the next brown-out starts
+* once released, RST_N stays high until the next brown-out starts; a release that
+* does not hold prints the top of the ramp under its own name
 let k = 0
 while k < 7
   let t_from = t_r[k] + 2u
@@ -138,43 +140,51 @@ while k < 7
   if t_from < t_end
     meas tran held min v(margin) from=$&t_from to=$&t_end
     if held < 0
-      echo Error: RST_N fell again after release $&k
+      if k < 4
+        let por_fast = $top
+        print por_fast
+      else
+        let por_slow = $top
+        print por_slow
+      end
     end
   end
   let k = k + 1
 end
 
-* shallow brown-out: a code-00 dip that stops 20 mV under the level just measured
+* shallow brown-out: a code-00 dip that stops 20 mV under the level just measured; a
+* dip that never asserts, or a recovery that never releases or does not hold, prints
+* the top of the ramp as its release
 let dip = bod00_slow - 0.02
 alterparam phase = 2
 alterparam dip = $&dip
 reset
-tran 0.1u 1250u 0 0.5u
+tran 0.1u 1500u 0 0.5u
 meas tran t_u2 when v(vdd)=0.9 rise=1
 meas tran t_s1 when v(vdd)=3.0 fall=1
 let t_s0 = 1
 meas tran t_s0 when v(margin)=0 rise=1 td=$&t_u2
 if t_s0 > t_s1
-  echo Error: no release on the second power-up
+  let por_fast = $top
+  print por_fast
 end
 let t_sa = 1
 meas tran t_sa when v(margin)=0 fall=1 td=$&t_s1
-if t_sa > 1250u
-  echo Error: the shallow brown-out did not assert
-else
-  let t_sr = 1
+let t_sr = 1
+if t_sa < 1500u
   meas tran t_sr when v(margin)=0 rise=1 td=$&t_sa
-  if t_sr > 1250u
+end
+if t_sr < 1500u
+  meas tran por_slow find v(vdd) at=$&t_sr
+  let s_from = t_sr + 2u
+  meas tran g_s min v(margin) from=$&s_from to=1500u
+  if g_s < 0
     let por_slow = $top
     print por_slow
-  else
-    meas tran por_slow find v(vdd) at=$&t_sr
-    let s_from = t_sr + 2u
-    meas tran g_s min v(margin) from=$&s_from to=1250u
-    if g_s < 0
-      echo Error: RST_N fell again after the dip recovery
-    end
   end
+else
+  let por_slow = $top
+  print por_slow
 end
 .endc
 
