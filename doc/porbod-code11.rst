@@ -41,6 +41,11 @@ tenfold increase of the width of M1 at -40 C, so reaching 2.00 V would take a de
 times wider. The gate of M1 is at VREF, which is gate load only, so it cannot be divided down
 resistively.
 
+In the whole sign-off run on the extracted netlist (``signoff run signoff/porbod.toml``) the four sf
+corners at -40 C and VREF 1.02 V release at 3.13 V on the power-up, assert near 3.3 V on the first
+brown-out and do not release again below 3.3 V, so their code-11 figures print the bounds of 1.6 V
+(slow) and 0.6 V (fast).
+
 At that corner the trigger itself misses by far more than the floor: the code-11 assert of 2.767 V is
 set by the input pair of the BOD trigger, whose threshold rises in the cold, and not by M1. That part of
 the miss is a matter of the trigger's design and is taken up with the corner sizing.
