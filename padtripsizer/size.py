@@ -71,15 +71,18 @@ def read_target(path):
     return target
 
 
+def effective_width(width):
+    """The body width of the kit's res_xhigh_po model, with its narrow-width term."""
+    return width - 0.056 - 0.0672 * max(0.69 - width, 0.0)
+
+
 def resistor_length(ohms, width):
     """Body length of a res_xhigh_po of one kit width, heads left out."""
-    effective = width - 0.056 - 0.0672 * max(0.69 - width, 0.0)
-    return round(ohms * effective / SHEET + 0.0592, 2)
+    return round(ohms * effective_width(width) / SHEET + 0.0592, 2)
 
 
 def resistor_ohms(length, width):
-    effective = width - 0.056 - 0.0672 * max(0.69 - width, 0.0)
-    return SHEET * (length - 0.0592) / effective
+    return SHEET * (length - 0.0592) / effective_width(width)
 
 
 class Devices:
@@ -190,37 +193,43 @@ bhalf half 0 v = v(vdd) / 2
 tran 0.5u {rise + 1e-4 + fall:.6g} 0 1u
 meas tran t_up when v(vdd)=0.9 rise=1
 meas tran t_top when v(vdd)={top - 0.05} rise=1
+let t_rel = 1
 meas tran t_rel when v(rst_n)=v(half) rise=1 td=$&t_up
-meas tran release find v(vdd) at=$&t_rel
-meas tran t_pf when v(xdut.pob)=v(half) rise=1 td=$&t_top
-meas tran por_fall find v(vdd) at=$&t_pf
-meas tran t_as when v(rst_n)=v(half) fall=1 td=$&t_rel
-meas tran assert find v(vdd) at=$&t_as
+if t_rel < 1
+  meas tran release find v(vdd) at=$&t_rel
+  let t_pf = 1
+  meas tran t_pf when v(xdut.pob)=v(half) rise=1 td=$&t_top
+  if t_pf < 1
+    meas tran por_fall find v(vdd) at=$&t_pf
+  end
+  let t_as = 1
+  meas tran t_as when v(rst_n)=v(half) fall=1 td=$&t_rel
+  if t_as < 1
+    meas tran assert find v(vdd) at=$&t_as
+  end
+end
 .endc
 .end
 """
 
 
+EDGES = ("t_rel", "t_pf", "t_as")
+
+
 def simulate(sizes, target, code, folder):
-    """Release, POR falling trip and assert level on slow ramps; None where an edge is missing."""
-    try:
-        found = spice.run(sweep_deck(sizes, target, code), folder, name=f"trim_{code}")
-    except spice.SimulationError:
-        found = None
-    if found is None:
-        return None
+    """Release, POR falling trip and assert level on slow ramps; None for an edge that never comes.
+    Any other ngspice fault raises."""
+    found = spice.run(sweep_deck(sizes, target, code), folder, name=f"trim_{code}", may_fail=EDGES)
     return {key: found.get(key) for key in ("release", "por_fall", "assert")}
 
 
 def trim(sizes, target, folder, setter, bracket, code, figure, goal, rising):
     """Bisect one width on a log scale so that a simulated figure meets its goal."""
     low, high = bracket
-    result = None
     for _ in range(TRIM_STEPS):
         middle = round((low * high) ** 0.5, 2)
         setter(sizes, middle)
-        result = simulate(sizes, target, code, folder)
-        value = result.get(figure) if result else None
+        value = simulate(sizes, target, code, folder)[figure]
         # a missing assert lies below the falling ramp, a missing release above the rising one
         below = figure == "assert" if value is None else value < goal
         if below == rising:
@@ -267,25 +276,22 @@ def size(target, folder):
     for tag in "abc":
         set_composite(tag)(sizes, start[tag])
 
-    # trims: each code from the weakest pull-up up
-    trims = {}
-    # the base composite stays at twice the kit's least width, and the input
-    # pair sets code 11 against it
-    set_composite("a")(sizes, BASE_COMPOSITE)
-    trims["input"] = trim(sizes, target, folder, set_input, BRACKETS["input"], "11", "assert",
+    # trims: each code from the weakest pull-up up; the base composite stays at
+    # twice the kit's least width, and the input pair sets code 11 against it
+    trim(sizes, target, folder, set_input, BRACKETS["input"], "11", "assert",
                           levels["bod11"], rising=False)
-    trims["b"] = trim(sizes, target, folder, set_composite("b"), BRACKETS["b"], "10", "assert",
+    trim(sizes, target, folder, set_composite("b"), BRACKETS["b"], "10", "assert",
                       levels["bod10"], rising=True)
-    trims["c"] = trim(sizes, target, folder, set_composite("c"), BRACKETS["c"], "00", "assert",
+    trim(sizes, target, folder, set_composite("c"), BRACKETS["c"], "00", "assert",
                       levels["bod00"], rising=True)
 
     # the release comes last, because the bod trigger's rising trip can hold it back
-    trims["por"] = trim(sizes, target, folder, set_por, BRACKETS["por"], "00", "release",
+    trim(sizes, target, folder, set_por, BRACKETS["por"], "00", "release",
                         levels["por_release"], rising=False)
 
     simulated = {code: simulate(sizes, target, code, folder) for code in CODES}
     predicted = predict(sizes, devices, corner["vref"], 3.6)
-    return sizes, trims, simulated, predicted, devices
+    return sizes, simulated, predicted, devices
 
 
 def report(target_path, sizes, simulated, predicted, devices, target):
@@ -316,11 +322,11 @@ def main(argv=None):
     try:
         target = read_target(args.target)
         with tempfile.TemporaryDirectory(prefix="size-") as folder:
-            sizes, trims, simulated, predicted, devices = size(target, folder)
-    except (SizeError, kit.KitError, fit.FitError, equations.EquationError) as error:
+            sizes, simulated, predicted, devices = size(target, folder)
+    except (SizeError, kit.KitError, fit.FitError, equations.EquationError, spice.SimulationError) as error:
         print(f"padtripsizer size: {error}", file=sys.stderr)
         return 1
-    missing = [code for code in CODES if simulated[code] is None]
+    missing = [code for code in CODES if None in (simulated[code]["release"], simulated[code]["assert"])]
     if missing:
         print(f"padtripsizer size: no release or assert with code {', '.join(missing)} after the trim", file=sys.stderr)
         return 1

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from padtripsizer import size
@@ -67,3 +69,14 @@ def test_resistor_length_by_hand():
 def test_main_reports_a_bad_target(tmp_path, capsys):
     assert size.main([str(write(tmp_path, TARGET.replace("bod00 = 2.40\n", "")))]) == 1
     assert "levels.bod00" in capsys.readouterr().err
+
+
+def test_a_crash_in_a_trim_run_raises_instead_of_reading_as_a_missing_edge(tmp_path):
+    import json
+    from padtripsizer import spice
+    target = size.read_target(write(tmp_path, TARGET))
+    sizes = json.loads((Path(__file__).resolve().parents[1] / "designs/porbod/sizes.json").read_text())
+    # no model bin holds a 0.2 um wide device
+    sizes["bod"]["composite_a"]["w1"] = 0.2
+    with pytest.raises(spice.SimulationError):
+        size.simulate(sizes, target, "11", tmp_path / "run")
