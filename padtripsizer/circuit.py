@@ -69,11 +69,18 @@ def schmitt(prefix, vin, out, size, pullup):
     devices = [
         _mos("nmos", f"{prefix}N1", n_mid, vin, "VSS", size["w1"], size["l1"], group),
         _mos("nmos", f"{prefix}N2", out, vin, n_mid, size["w2"], size["l2"], group),
-        _mos("nmos", f"{prefix}N3", "VDD", out, n_mid, size["w3"], size["l3"], group),
+        *stack("nmos", f"{prefix}N3", "VDD", out, n_mid, size["w3"], size["l3"], size.get("n3", 1), group),
         _mos("pmos", f"{prefix}P5", out, vin, p_mid, size["w5"], size["l5"], group),
-        _mos("pmos", f"{prefix}P6", "VSS", out, p_mid, size["w6"], size["l6"], group),
+        *stack("pmos", f"{prefix}P6", "VSS", out, p_mid, size["w6"], size["l6"], size.get("n6", 1), group),
     ]
     return devices + pullup(p_mid)
+
+
+def stack(kind, name, drain, gate, source, w, l, count, group):
+    """count equal devices in series, for a feedback device longer than the kit's longest."""
+    nets = [source] + [f"{name.lower()}_{k}" for k in range(1, count)] + [drain]
+    names = [name] + [f"{name}{chr(ord('A') + k - 1)}" for k in range(1, count)]
+    return [_mos(kind, names[k], nets[k + 1], gate, nets[k], w, l, group) for k in range(count)]
 
 
 def devices(sizes):
@@ -86,10 +93,9 @@ def devices(sizes):
     out.append(Device("R0", "res", det["r_w"], det["r0_l"], {"p": "vr", "m": "vs", "b": "VSS"}, group="detector"))
     out.append(_mos("pmos", "M1", "vh", "VREF", "vs", det["w1"], det["l1"], "detector", b="vs", well="own"))
     out.append(Device("CT", "cap", det["ct_w"], det["ct_l"], {"c0": "vh", "c1": "VSS"}, group="detector"))
-    out.append(Device("R1", "res", det["r_w"], det["r1_l"], {"p": "vh", "m": "vm", "b": "VSS"}, group="detector"))
+    out.append(Device("R1A", "res", det["r_w"], det["r1a_l"], {"p": "vh", "m": "vl", "b": "VSS"}, group="detector"))
+    out.append(Device("R1B", "res", det["r_w"], det["r1b_l"], {"p": "vl", "m": "vm", "b": "VSS"}, group="detector"))
     out.append(_mos("nmos", "M2", "vm", "vm", "VSS", det["w2"], det["l2"], "detector"))
-    out.append(_mos("pmos", "MDA", "vl", "vl", "vh", det["wda"], det["lda"], "detector", b="vh", well="own"))
-    out.append(_mos("nmos", "MDB", "vl", "vl", "VSS", det["wdb"], det["ldb"], "detector"))
 
     # por trigger on the sensed node, plain pull-up
     sensed = "vm" if por.get("senses") == "vm" else "vh"
@@ -134,19 +140,24 @@ def devices(sizes):
     out += nand2("XLB", "rn", "q", "qb", logic["gate"], "logic")
     out += inverter("XOUT", "qb", "RST_N", logic["output"], "logic")
 
-    # gate capacitors tip the latch into reset on a fast power-up
-    preset = logic["preset"]
-    out += [_mos("pmos", "XQBC", "VDD", "qb", "VDD", preset["w"], preset["l"], "logic"),
-            _mos("nmos", "XQC", "VSS", "q", "VSS", preset["w"], preset["l"], "logic")]
+    # power-up hold: while VH is low the latch is held in reset by a path that
+    # conducts from the first volt of VDD, whatever the node capacitances; in
+    # power-down and its blanking time VH is low by design, so blk switches it off
+    hold = logic["hold"]
+    out += [_mos("pmos", "XHP", "hold", "vh", "VDD", hold["wp"], hold["lp"], "logic"),
+            _mos("nmos", "XHN", "hold", "vh", "VSS", hold["wn"], hold["ln"], "logic"),
+            _mos("nmos", "XHM", "hold", "blk", "VSS", hold["wn"], hold["ln"], "logic"),
+            _mos("nmos", "XHQ", "q", "hold", "VSS", hold["wq"], hold["lq"], "logic")]
 
     # power-down, honoured only while released
     out += nand2("XPN", "PD", "q", "pdeb", logic["gate"], "logic")
     out += inverter("XPI", "pdeb", "pde", logic["gate"], "logic")
 
-    # blanking after power-down: fast charge, slow current-starved discharge
+    # blanking after power-down: fast charge, then a discharge by a small mirror of
+    # M2, so that the blanking time starts only once the detector conducts again
     blank = logic["blank"]
     out.append(_mos("pmos", "XKP", "blk", "pdeb", "VDD", blank["wp"], blank["lp"], "logic"))
-    out.append(_mos("nmos", "XKN", "blk", "pdeb", "VSS", blank["wn"], blank["ln"], "logic"))
+    out.append(_mos("nmos", "XKN", "blk", "vm", "VSS", blank["wn"], blank["ln"], "logic"))
     out.append(_mos("nmos", "XKC", "VSS", "blk", "VSS", blank["wc"], blank["lc"], "logic"))
     out += inverter("XKI", "blk", "maskb", logic["gate"], "logic")
     return out

@@ -16,22 +16,28 @@ SHEET = 2000.0
 
 # designer's choices that the equations do not set (um)
 DEVICES = {
-    "detector": {"wpd": 2.0, "lpd": 0.5, "r_w": 0.35, "w1": 20.0, "l1": 1.0, "w2": 20.0, "l2": 0.5,
-                 "wda": 40.0, "lda": 0.5, "wdb": 0.42, "ldb": 4.0},
-    "por": {"senses": "vh", "l1": 4.0, "l2": 4.0, "w3": 0.42, "l3": 20.0,
-            "w4": 8.0, "l4": 5.0, "w5": 0.9, "l5": 5.0, "w6": 0.42, "l6": 20.0},
-    "bod": {"w1": 44.0, "l1": 0.5, "w2": 44.0, "l2": 0.5, "w3": 0.42, "l3": 20.0,
-            "w5": 2.0, "l5": 1.0, "w6": 2.0, "l6": 10.0, "wsw": 1.0, "lsw": 0.5, "composite_l": 20.0},
+    "detector": {"wpd": 2.0, "lpd": 0.5, "r_w": 0.35, "w1": 40.0, "l1": 0.5, "w2": 80.0, "l2": 2.0},
+    "por": {"senses": "vh", "l1": 2.0, "l2": 2.0, "w3": 0.42, "l3": 20.0,
+            "w4": 0.42, "l4": 1.0, "w5": 0.42, "l5": 1.0, "w6": 0.42, "l6": 20.0, "n6": 8},
+    "bod": {"w1": 0.75, "l1": 0.5, "w2": 0.75, "l2": 0.5, "w3": 0.42, "l3": 20.0,
+            "w5": 4.0, "l5": 0.5, "w6": 0.42, "l6": 20.0, "n6": 4, "wsw": 1.0, "lsw": 0.5},
     "logic": {"gate": {"wn": 0.42, "ln": 0.5, "wp": 0.84, "lp": 0.5},
               "output": {"wn": 2.0, "ln": 0.5, "wp": 4.0, "lp": 0.5},
-              "blank": {"wp": 0.42, "lp": 0.5, "wn": 0.42, "ln": 20.0, "wc": 4.0, "lc": 4.0},
+              "blank": {"wp": 0.42, "lp": 0.5, "wn": 0.84, "ln": 20.0, "wc": 4.0, "lc": 4.0},
               "set_pullup": {"w": 0.42, "l": 20.0},
-              "preset": {"w": 2.0, "l": 2.0}},
+              "hold": {"wp": 0.42, "lp": 20.0, "wn": 0.42, "ln": 4.0, "wq": 2.0, "lq": 0.5}},
 }
 
 # trim brackets of the widths that ngspice sets (um)
-BRACKETS = {"por": (0.42, 4.0), "input": (8.0, 120.0), "b": (0.42, 8.0), "c": (0.42, 24.0)}
-BASE_COMPOSITE = 0.84
+BRACKETS = {"por": (0.42, 4.0), "b": (0.42, 4.0), "c": (0.42, 16.0)}
+
+# at tt the power-up hold asserts above the code-11 trip of the bod trigger, so the
+# base composite is not trimmed; it is drawn at the longest length and twice the
+# least width
+BASE_WIDTH = 0.84
+BASE_LENGTH = 20.0
+SWITCHED_LENGTH = 20.0
+VL_TAP = 0.5
 TRIM_STEPS = 8
 
 FIELDS = {
@@ -99,9 +105,9 @@ class Detector:
     def __init__(self, sizes, devices, vref):
         det = sizes["detector"]
         self.r0 = resistor_ohms(det["r0_l"], det["r_w"])
-        self.r1 = resistor_ohms(det["r1_l"], det["r_w"])
+        self.r1b = resistor_ohms(det["r1b_l"], det["r_w"])
+        self.r1 = resistor_ohms(det["r1a_l"], det["r_w"]) + self.r1b
         self.s1, self.s2 = det["w1"] / det["l1"], det["w2"] / det["l2"]
-        self.sa, self.sb = det["wda"] / det["lda"], det["wdb"] / det["ldb"]
         self.d, self.vref = devices, vref
 
     def vh_of(self, current):
@@ -123,18 +129,10 @@ class Detector:
 
     def nodes(self, vdd):
         current = self.current(vdd)
-        vh = self.vh_of(current) if current > 0 else 0.0
-        # divider: pmos diode from vh over nmos diode to vss, one current
-        def balance(i):
-            vsg = equations.saturation_vgs(self.d.kp, self.sa, i, self.d.vtp)
-            vgs = equations.saturation_vgs(self.d.kn, self.sb, i, self.d.vtn)
-            return vh - vsg - vgs
-        if vh <= self.d.vtp + self.d.vtn:
-            vl = max(vh - self.d.vtp, 0.0)
-        else:
-            divider = equations.crossing(balance, 0.0, 1e-3, "divider current")
-            vl = equations.saturation_vgs(self.d.kn, self.sb, divider, self.d.vtn)
-        return current, vh, vl
+        if current <= 0:
+            return 0.0, 0.0, 0.0
+        vm = equations.saturation_vgs(self.d.kn, self.s2, current, self.d.vtn)
+        return current, vm + current * self.r1, vm + current * self.r1b
 
 
 def predict(sizes, devices, vref, vdd_top):
@@ -189,6 +187,7 @@ bcode0 code0 0 v = {bits[code[1]]}
 xdut vdd 0 vref code1 code0 pd rst_n porbod
 cload rst_n 0 1p
 bhalf half 0 v = v(vdd) / 2
+.option method=gear reltol=1e-4
 .control
 tran 0.5u {rise + 1e-4 + fall:.6g} 0 1u
 meas tran t_up when v(vdd)=0.9 rise=1
@@ -245,14 +244,13 @@ def set_por(sizes, width):
     sizes["por"]["w1"] = sizes["por"]["w2"] = width
 
 
-def set_input(sizes, width):
-    sizes["bod"]["w1"] = sizes["bod"]["w2"] = width
+def set_base(sizes, length):
+    sizes["bod"]["composite_a"] = {"w1": BASE_WIDTH, "l1": length, "w2": BASE_WIDTH, "l2": length}
 
 
 def set_composite(tag):
     def setter(sizes, width):
-        length = sizes["bod"]["composite_l"]
-        sizes["bod"][f"composite_{tag}"] = {"w1": width, "l1": length, "w2": width, "l2": length}
+        sizes["bod"][f"composite_{tag}"] = {"w1": width, "l1": SWITCHED_LENGTH, "w2": width, "l2": SWITCHED_LENGTH}
     return setter
 
 
@@ -267,27 +265,24 @@ def size(target, folder):
     vs = corner["vref"] + devices.vtp + (2.0 * current / (devices.kp * det["w1"] / det["l1"])) ** 0.5
     vgs2 = equations.saturation_vgs(devices.kn, det["w2"] / det["l2"], current, devices.vtn)
     det["r0_l"] = resistor_length((3.6 - vs) / current, det["r_w"])
-    det["r1_l"] = resistor_length((vs - budget["headroom"] - vgs2) / current, det["r_w"])
+    r1_l = resistor_length((vs - budget["headroom"] - vgs2) / current, det["r_w"])
+    det["r1a_l"] = round(r1_l * (1 - VL_TAP), 2)
+    det["r1b_l"] = round(r1_l - det["r1a_l"], 2)
     det["ct_w"], det["ct_l"] = timing["ct_w"], timing["ct_l"]
 
-    # starting widths for the trims
-    start = {"a": BASE_COMPOSITE, "b": 1.0, "c": 3.0}
-    set_por(sizes, 1.0)
-    for tag in "abc":
-        set_composite(tag)(sizes, start[tag])
+    # starting sizes for the trims
+    set_por(sizes, 0.6)
+    set_base(sizes, BASE_LENGTH)
+    for tag, width in (("b", 0.42), ("c", 1.5)):
+        set_composite(tag)(sizes, width)
 
-    # trims: each code from the weakest pull-up up; the base composite stays at
-    # twice the kit's least width, and the input pair sets code 11 against it
-    trim(sizes, target, folder, set_input, BRACKETS["input"], "11", "assert",
-                          levels["bod11"], rising=False)
-    trim(sizes, target, folder, set_composite("b"), BRACKETS["b"], "10", "assert",
-                      levels["bod10"], rising=True)
-    trim(sizes, target, folder, set_composite("c"), BRACKETS["c"], "00", "assert",
-                      levels["bod00"], rising=True)
-
-    # the release comes last, because the bod trigger's rising trip can hold it back
-    trim(sizes, target, folder, set_por, BRACKETS["por"], "00", "release",
-                        levels["por_release"], rising=False)
+    # the release first, so that every trim run releases; the switched composites
+    # set codes 10 and 00, and the release is trimmed again last, because the bod
+    # trigger's rising trip can hold it back
+    trim(sizes, target, folder, set_por, BRACKETS["por"], "00", "release", levels["por_release"], rising=False)
+    trim(sizes, target, folder, set_composite("b"), BRACKETS["b"], "10", "assert", levels["bod10"], rising=True)
+    trim(sizes, target, folder, set_composite("c"), BRACKETS["c"], "00", "assert", levels["bod00"], rising=True)
+    trim(sizes, target, folder, set_por, BRACKETS["por"], "00", "release", levels["por_release"], rising=False)
 
     simulated = {code: simulate(sizes, target, code, folder) for code in CODES}
     predicted = predict(sizes, devices, corner["vref"], 3.6)

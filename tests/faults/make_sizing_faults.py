@@ -12,9 +12,11 @@ LABEL = "designs/porbod/sizes.json"
 
 FAULTS = {
     "r1_doubled": (
-        "R1 is drawn at twice its sized length. The POR trigger senses VH, and VH = VGS2 + I*R1,\n"
-        "so VH rises faster with VDD and the POR release falls below its 2.55 V minimum.\n",
-        lambda sizes: sizes["detector"].update(r1_l=round(2 * sizes["detector"]["r1_l"], 2)),
+        "R1 (both of its parts, R1A and R1B) is drawn at twice its sized length. The POR trigger\n"
+        "senses VH, and VH = VGS2 + I*R1, so VH rises faster with VDD and the POR release falls\n"
+        "below its 2.55 V minimum.\n",
+        lambda sizes: sizes["detector"].update(r1a_l=round(2 * sizes["detector"]["r1a_l"], 2),
+                                               r1b_l=round(2 * sizes["detector"]["r1b_l"], 2)),
     ),
     "code11_pullup_halved": (
         "Both devices of the base self-cascode composite of the BOD trigger are drawn at half their\n"

@@ -6,8 +6,8 @@ Fitted at the corner: K'n 90.0 uA/V2, Vtn 0.739 V, K'p 36.8 uA/V2, |Vtp| 0.933 V
 
 | Level | Target | Equations | ngspice |
 |---|---|---|---|
-| POR release | 2.750 | none | 2.750 |
-| POR falling trip |  | none | 2.551 |
-| BOD assert, code 00 | 2.400 | none | 2.385 |
-| BOD assert, code 10 | 2.150 | none | 2.139 |
-| BOD assert, code 11 | 1.900 | 2.731 | 1.856 |
+| POR release | 2.750 | 2.420 | 2.757 |
+| POR falling trip |  | none | 2.524 |
+| BOD assert, code 00 | 2.400 | none | 2.400 |
+| BOD assert, code 10 | 2.150 | 2.228 | 2.151 |
+| BOD assert, code 11 | 1.900 | none | 2.020 |
