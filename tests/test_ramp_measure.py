@@ -193,3 +193,15 @@ def test_early_release_on_power_up_prints_a_failing_release(tmp_path, ngspice):
     releases = printed(folder, "por_fast")
     assert releases[0] == pytest.approx(1.2, abs=0.02)
     assert 3.3 in [round(value, 3) for value in releases]
+
+
+
+def test_dip_that_stays_above_the_cycle_threshold_prints_a_failing_release(tmp_path, ngspice):
+    # a dip above 3.0 V never crosses the level that marks the start of a cycle; it
+    # must still be searched, and a dip that never asserts prints the top as its release
+    text = deck()
+    assert "let dip = bod00_slow - 0.02" in text
+    text = text.replace("let dip = bod00_slow - 0.02", "let dip = 3.1")
+    folder = tmp_path / "high-dip"
+    spice.run(text, folder, expect=FIGURES, name="ramp", may_fail=MAY_FAIL)
+    assert printed(folder, "por_slow")[-1] == pytest.approx(3.3, abs=LEVEL)

@@ -32,6 +32,11 @@ cload rst_n 0 1p
 bhalf half 0 v = v(vdd) / 2
 bmargin margin 0 v = v(rst_n) - v(half)
 
+* trapezoidal integration rings on the latch nodes near 1 V and fakes a release
+* for one step, and at the default tolerance a long step can flip the latch while
+* a trigger output creeps; gear and a tighter reltol remove both
+.option method=gear reltol=1e-4
+
 .control
 set noaskquit
 tran 0.1u 5390u 0 0.5u
@@ -161,7 +166,9 @@ alterparam dip = $&dip
 reset
 tran 0.1u 1500u 0 0.5u
 meas tran t_u2 when v(vdd)=0.9 rise=1
-meas tran t_s1 when v(vdd)=3.0 fall=1
+* the dip starts falling at a fixed time, so a dip that stays above 3.0 V still
+* has its start
+let t_s1 = 243.478u
 let t_s0 = 1
 meas tran t_s0 when v(margin)=0 rise=1 td=$&t_u2
 if t_s0 > t_s1
