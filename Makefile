@@ -9,7 +9,7 @@ GDS := build/gds/porbod.gds
 # because a copied tree (a planted fault) must use its own sources
 PADTRIP := $(PY) -m padtripsizer.cli
 
-.PHONY: all venv size netlist layout rings gds test signoff clean
+.PHONY: all venv size netlist layout rings gds test m1-turnon signoff clean
 .DELETE_ON_ERROR:
 
 all: $(STAMP)
@@ -40,6 +40,9 @@ gds: layout rings
 
 test: $(STAMP)
 	$(PY) -m pytest
+
+m1-turnon: $(STAMP)
+	$(PY) benches/porbod/m1_turnon.py build/study/m1
 
 # keep the figures even when sign-off fails, then pass its verdict on
 signoff:
