@@ -142,9 +142,11 @@ def devices(sizes):
 
     # power-up hold: while VH is low the latch is held in reset by a path that
     # conducts from the first volt of VDD, whatever the node capacitances; in
-    # power-down and its blanking time VH is low by design, so blk switches it off
+    # power-down and its blanking time VH is low by design, so blk switches it
+    # off, and the series pmos keeps that from drawing current through XHM
     hold = logic["hold"]
-    out += [_mos("pmos", "XHP", "hold", "vh", "VDD", hold["wp"], hold["lp"], "logic"),
+    out += [_mos("pmos", "XHS", "hs", "blk", "VDD", hold["ws"], hold["ls"], "logic"),
+            _mos("pmos", "XHP", "hold", "vh", "hs", hold["wp"], hold["lp"], "logic"),
             _mos("nmos", "XHN", "hold", "vh", "VSS", hold["wn"], hold["ln"], "logic"),
             _mos("nmos", "XHM", "hold", "blk", "VSS", hold["wn"], hold["ln"], "logic"),
             _mos("nmos", "XHQ", "q", "hold", "VSS", hold["wq"], hold["lq"], "logic")]
@@ -159,6 +161,10 @@ def devices(sizes):
     out.append(_mos("pmos", "XKP", "blk", "pdeb", "VDD", blank["wp"], blank["lp"], "logic"))
     out.append(_mos("nmos", "XKN", "blk", "vm", "VSS", blank["wn"], blank["ln"], "logic"))
     out.append(_mos("nmos", "XKC", "VSS", "blk", "VSS", blank["wc"], blank["lc"], "logic"))
+
+    # in reset there is nothing to mask; without this leakage lifts blk on a slow
+    # power-up when hot, and the mask would switch the hold off
+    out.append(_mos("nmos", "XKR", "blk", "qb", "VSS", blank["wr"], blank["lr"], "logic"))
     out += inverter("XKI", "blk", "maskb", logic["gate"], "logic")
     return out
 
