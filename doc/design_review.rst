@@ -26,8 +26,9 @@ the project's own commands; rows are those of signoff/porbod.toml and its includ
      - Code 11 (1.70 to 2.10 V) lies at the turn-on of M1, which reaches about 2.15 V at sf, -40 C and
        VREF 1.02 V.
      - critical
-     - M1 has its own n-well tied to vs and is 20 um wide. The analysis and the first attempt are in
-       doc/porbod-code11.rst.
+     - M1 has its own n-well tied to vs and is 40 um by 0.5 um, so that the trip falls at tens of
+       nanoamps. The analysis and attempts 1 and 2 are in doc/porbod-code11.rst. Open: at the cold
+       corners the power-up hold, not M1, now sets code 11.
      - rows bod11_* and step11_* at every corner; ``make crossings`` is a later part.
    * - 3
      - The rising trip of the BOD trigger was never sized, so bod_ok could stay low and RST_N never
@@ -40,7 +41,8 @@ the project's own commands; rows are those of signoff/porbod.toml and its includ
      - PD contradicted the reset rule and was undefined during power-up.
      - high
      - PD acts only while the latch is released (pde = PD and q), masks the reset input and starts the
-       blanking node blk, which decays through a 20 um long device.
+       blanking node blk. blk is discharged by a 20 um long mirror of M2, so the blanking time starts
+       only once the detector conducts again, and it masks the power-up hold too.
      - rows pd_hold and por_pd, which wait for the pd testbench (signoff/pending).
    * - 5
      - A missing release or assert only shortened the list of printed values; an early assert gives a
@@ -100,8 +102,8 @@ Cases from the second review
      - A brief supply loss from the released state with PD high can bring the latch back released,
        and PD then masks both triggers.
      - high
-     - Not built yet. The set of the latch now needs VH, and gate capacitors tip the latch into reset
-       on a fast power-up, but nothing resets it when VDD collapses with PD high.
+     - Not built yet. The set of the latch needs VH, and the power-up hold resets the latch while VH is
+       low, but both are masked by blk during PD, so nothing resets it when VDD collapses with PD high.
      - signoff/pending; por_pd on a second power-up after a collapse, in the pd testbench.
    * - 6.2
      - Waking from power-down at a supply between the falling and rising trip of code 11 asserts
@@ -114,3 +116,148 @@ Cases from the second review
      - high
      - Not built yet.
      - signoff/pending; a brown-out after wake-up in the pd testbench.
+
+Repair after the first whole sign-off run
+-----------------------------------------
+
+The first run is ``signoff run signoff/porbod.toml`` in CI on a clean clone at revision 09ffd3a. The
+run after the repair is the same command at revision 07ba199. Figures are on the extracted netlist
+unless marked schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 26 26 18
+
+   * - #
+     - Failing case and figure before
+     - Change
+     - Figure after
+     - Covered by
+   * - 8.1
+     - VL lagged on the 23 V/ms fall. bod11 1.645 V fast against 1.890 V slow at tt, 50 C; delay11
+       124.5 us at tt, -40 C, VREF 0.98 V (schematic).
+     - VL is the midpoint of R1 instead of a tap of a diode stack, so it follows VH through
+       resistors. The BOD input pair is 0.75 by 0.5 um.
+     - Slow minus fast at 50 C, codes 00, 10 and 11: 14, 40 and 45 mV at tt; 16 to 20, 34 to 45 and
+       33 to 40 mV at ff, 125 C; 26 to 38, 67 to 176 and 56 to 78 mV at ss, -40 C. delay11 at most
+       8.7 us at any corner. At tt the code-11 level is set by the power-up hold, see 8.3.
+     - rows bod*_fast, bod*_slow and delay*; the tt pair in bod11_fast_typ and bod11_slow_typ.
+   * - 8.2
+     - RST_N released at power-up at 0.906 V (fs_rl_cl, -40 C, VREF 1.02 V) and 0.969 V (tt, -40 C,
+       sample 2), because the power-up state of the latch rested on node capacitances.
+     - A power-up hold: an inverter on VH (XHP, XHN) drives XHQ, which pulls the latch node q low while
+       VH is low. It conducts once VDD passes the PMOS threshold, and blk masks it in power-down and
+       blanking. The gate capacitors that preset the latch are gone.
+     - Lowest release 2.689 V at fs_rl_cl, -40 C, VREF 1.02 V and 2.806 V at tt, -40 C, sample 2;
+       lowest at any corner 2.577 V. No release below 2.0 V anywhere.
+     - rows por_fast, por_slow and their mismatch rows.
+   * - 8.3
+     - No release or no assert in the cold at tt: por_slow 3.3 V and bod00_slow 2.1 V at -40 C,
+       VREF 0.98 V, bod00_fast 0.6 V at VREF 1.02 V. The trips of both triggers moved by hundreds of
+       millivolts between 50 and -40 C, so a rising trip lay above the top of the ramp and a falling
+       trip under the dip.
+     - M2 is 80 by 2 um, the POR input pair is 2 um long and the long feedback devices of both
+       triggers are stacked. The power-up hold resets the latch once VH falls under about 0.85 V, so
+       that an assert exists wherever the BOD trigger is late.
+     - tt, -40 C, VREF 0.98 V: por_slow 2.716 V, bod00_slow 2.272 V, bod10_slow 2.073 V; VREF
+       1.02 V: bod00_fast 2.349 V. Still missing: no code-00 assert above the 2.1 V bottom of the slow
+       dip at ff, VREF 0.98 V, -40 C (four rc corners) and 50 C (two), and from it four por_slow of
+       3.3 V. Listed in signoff/pending.
+     - rows por_slow, bod00_slow; signoff/pending.
+   * - 8.4
+     - doc/porbod-code11.rst left out the length of M1.
+     - M1 is 40 by 0.5 um. The analysis gives VSG over width, length and current from ``make
+       m1-turnon``, and attempt 2 is recorded.
+     - Code 11 at sf, -40 C, VREF 1.02 V: 2.252 V before and 2.250 V after, now set by the hold; the
+       BOD trigger alone trips at 1.979 V (schematic).
+     - tests/test_m1_turnon.py; rows bod11_*.
+   * - 8.5
+     - At tt, -40 C, VREF 0.98 V, sample 4 (schematic) t_s1 found nothing, because the shallow dip
+       stayed above 3.0 V, and the run gave no value.
+     - The start of the shallow dip is taken by time, so a dip that never asserts prints the top of
+       the ramp as its release.
+     - tt, -40 C, sample 4: every row printed, por_slow_mc 2.749 to 2.752 V.
+     - tests/test_ramp_measure.py, a dip at 3.1 V that must print a failing release.
+
+Review of the repaired design
+-----------------------------
+
+The repaired design (power-up hold, VL from R1, blanking mirror, M1 at 40 by 0.5 um) was reviewed
+against the specification alone, on the schematic netlist with ngspice: the ramp testbench at every
+corner, 39 power-ups, iq and power-down current at 3.6 V and probes of the hold and trigger nodes. The
+review did not run the extracted netlist or the mismatch rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the design or state
+     - Covered by
+   * - R1
+     - In power-down VH is 0, so the hold's PMOS conducted into XHM: 1.53 to 1.78 uA at 125 C against
+       200 nA.
+     - critical
+     - The hold is a NOR of VH and blk (series PMOS XHS). A probe on the new netlist gives 3.7 nA at
+       tt, 125 C and 8.8 nA at ff_rl_cl, 125 C, 3.6 V.
+     - row ipd, once the pd testbench lands (signoff/pending).
+   * - R2
+     - The hold acts again on a falling supply and resets the latch at 2.0 to 2.26 V whatever the
+       code: code 11 above 2.10 V in the cold, step10 and step11 near zero at sf.
+     - critical
+     - Open. Masking the hold while the BOD trigger reports a healthy supply brings the steps back
+       but uncovers R3.
+     - rows bod11_*, step10_*, step11_* (signoff/pending); attempt 3 in doc/porbod-code11.rst.
+   * - R3
+     - With the hold masked, the code-11 trigger no longer asserts on the 23 V/ms fall at -40 C
+       (delay11 about 122 us).
+     - high
+     - Open. VH decays only through R1 and M2 once M1 is off.
+     - doc/porbod-code11.rst.
+   * - R4
+     - BOD levels spread 0.6 to 0.8 V over the corners against a 0.4 V window. VSG of M1 enters the
+       level one for one and R0/R1B (2.93) multiplies the offset between the trigger and M2.
+     - critical
+     - Open. It needs a detector that compensates VSG of M1; this is the characterisation and
+       iteration of the next part.
+     - rows bod* (signoff/pending).
+   * - R5
+     - POR release up to 3.01 V at sf, 125 C, VREF 1.02 V.
+     - high
+     - Open, same cause as R4.
+     - rows por_* (signoff/pending).
+   * - R6
+     - In the first volts at fs, -40 C the hold does not yet conduct (q near VDD/2 up to 0.9 V), and
+       on a 50 ms ramp at 125 C leakage lifted blk, which masked the hold and the reset input.
+     - medium
+     - XKR holds blk low while the latch is in reset: blk stays under 1 mV on that ramp at ff_rl_cl
+       and fs_rh_ch, 125 C (schematic). XHP stays 20 um long, because a shorter one draws more
+       current at 3.6 V. RST_N stays low in every power-up of the review.
+     - rows por_*; the extracted run shows no release below 2.0 V.
+   * - R7
+     - A brown-out during PD is not detected.
+     - medium
+     - Open; it will be stated in the datasheet.
+     - signoff/pending under por_pd.
+   * - R8
+     - iq00 15.17 uA at ff_rl_cl, 125 C, VREF 0.98 V, 3.6 V.
+     - medium
+     - Open.
+     - row iq00, once the iq testbench lands (signoff/pending).
+   * - R9
+     - At fs the fast power-up releases up to 0.135 V lower than the slow one.
+     - medium
+     - Open; the coupled node is not found yet.
+     - rows por_fast, por_slow.
+   * - R10
+     - Fast against slow BOD levels: median 15 to 23 mV apart from R3 and R4.
+     - minor
+     - None needed.
+     - rows bod*_fast.
+   * - R11
+     - The hold turns off at least 0.62 V under the release and stays under 0.07 V after it.
+     - minor
+     - None needed.
+     - rows por_*.

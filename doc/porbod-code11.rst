@@ -2,57 +2,122 @@ Code 11 at the slow-PMOS cold corner
 ====================================
 
 Code 11 asks for an assert between 1.70 and 2.10 V at every corner. Below the turn-on of M1 the detector
-carries no current, VH decays through R1 and M2, and the BOD trigger asserts soon after, so the turn-on
-of M1 is a floor under the code-11 level. The turn-on is VREF + VSG1 + I R0, and VSG1 follows the
-threshold of pfet_g5v0d10v5, which is highest at sf and -40 C.
+carries almost no current, VH and VL fall towards the threshold of M2, and the BOD trigger asserts, so the
+turn-on of M1 is a floor under the code-11 level. The turn-on is VREF + VSG1 + I R0 at the detector
+current I of the trip, and VSG1 follows the threshold of pfet_g5v0d10v5, which is highest at sf and -40 C.
 
 Analysis
 --------
 
-The turn-on below is the VDD at which M1 carries 10 nA per micrometre of width (200 nA in the 20 um
-device), from a DC sweep of the sized detector alone (R0, M1, R1 and M2 as in designs/porbod/sizes.json).
-The assert level is the code-11 assert of the whole block on a 2.3 V/ms fall, from the trim deck of
-``padtripsizer size`` run at that corner on the schematic netlist.
+``make m1-turnon`` sweeps VSG of pfet_g5v0d10v5 at VSD = 1 V with its source and bulk tied, as M1 is
+drawn, and adds VREF and I R0 with R0 at its sf, -40 C value (321.7 kohm for 0.35 by 43.69 um).
+VSG at sf, -40 C, in volts:
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - VREF (V)
-     - M1 turn-on (V)
-     - Code-11 assert (V)
-   * - tt, 50 C
-     - 1.00
-     - 1.933
-     - 1.856
-   * - ss, -40 C
-     - 1.02
-     - 2.194
-     - 2.181
-   * - sf, -40 C
-     - 1.02
-     - 2.237
-     - 2.767
+   * - W (um)
+     - L (um)
+     - 20 nA
+     - 50 nA
+     - 200 nA
+     - 1 uA
+   * - 20
+     - 0.5
+     - 0.954
+     - 0.988
+     - 1.042
+     - 1.108
+   * - 40
+     - 0.5
+     - 0.928
+     - 0.962
+     - 1.014
+     - 1.079
+   * - 80
+     - 0.5
+     - 0.903
+     - 0.936
+     - 0.988
+     - 1.050
+   * - 20
+     - 1
+     - 1.071
+     - 1.104
+     - 1.157
+     - 1.223
+   * - 40
+     - 1
+     - 1.046
+     - 1.079
+     - 1.131
+     - 1.194
 
-On a slow fall the assert can lie up to about 80 mV under the turn-on (tt above), because VH decays
-slowly once M1 is off. At sf, -40 C and VREF 1.02 V the floor is therefore near 2.16 V, above the
-2.10 V limit, whatever the BOD trigger does. In weak inversion the turn-on falls by about 65 mV for each
-tenfold increase of the width of M1 at -40 C, so reaching 2.00 V would take a device some thousands of
-times wider. The gate of M1 is at VREF, which is gate load only, so it cannot be divided down
-resistively.
+The same sweep gives the turn-on in VDD at VREF 1.02 V:
 
-In the whole sign-off run on the extracted netlist (``signoff run signoff/porbod.toml``) the four sf
-corners at -40 C and VREF 1.02 V release at 3.13 V on the power-up, assert near 3.3 V on the first
-brown-out and do not release again below 3.3 V, so their code-11 figures print the bounds of 1.6 V
-(slow) and 0.6 V (fast).
+.. list-table::
+   :header-rows: 1
 
-At that corner the trigger itself misses by far more than the floor: the code-11 assert of 2.767 V is
-set by the input pair of the BOD trigger, whose threshold rises in the cold, and not by M1. That part of
-the miss is a matter of the trigger's design and is taken up with the corner sizing.
+   * - W (um)
+     - L (um)
+     - 20 nA
+     - 50 nA
+     - 200 nA
+     - 1 uA
+   * - 20
+     - 1
+     - 2.097
+     - 2.140
+     - 2.242
+     - 2.564
+   * - 20
+     - 0.5
+     - 1.980
+     - 2.024
+     - 2.126
+     - 2.450
+   * - 40
+     - 0.5
+     - 1.955
+     - 1.998
+     - 2.099
+     - 2.421
+
+Three things set the floor. The length matters most: going from 1 to 0.5 um lowers VSG by about 115 mV
+at every current. Width helps little in weak inversion: doubling it lowers VSG by 25 to 30 mV, about
+90 mV for each tenfold increase, so a floor well under 2.0 V cannot be bought with width. The current at the trip matters
+through both VSG (about 85 mV per decade at -40 C) and the drop on R0, which is 64 mV at 200 nA and
+322 mV at 1 uA. The code-11 trip therefore has to sit at tens of nanoamps in M1 at this corner.
+
+0.5 um is the shortest length that the 5 V device takes. The earlier note gave 65 mV for each tenfold
+width and left the length out; the table above replaces both.
 
 Attempts
 --------
 
-1. First sizing at tt (``padtripsizer size designs/porbod/target.toml``, this revision): M1 20 um by
-   1 um in its own n-well tied to vs; code-11 assert at sf, -40 C, VREF 1.02 V of 2.767 V against a
-   turn-on of 2.237 V. Unmet by 667 mV.
+1. First sizing at tt (``padtripsizer size designs/porbod/target.toml`` before the repair of the first
+   whole sign-off run): M1 20 um by 1 um in its own n-well tied to vs. In ``signoff run
+   signoff/porbod.toml`` on the extracted netlist the four sf corners at -40 C and VREF 1.02 V released
+   at 3.13 V on the power-up and did not release again below 3.3 V, so code 11 printed its bounds. The
+   sized trim deck at that corner gave an assert of 2.767 V against a turn-on of 2.237 V at 200 nA.
+   Unmet by 667 mV.
+
+2. M1 at the shortest length and twice the width, 40 um by 0.5 um, so that the trip falls at a lower
+   detector current, with the BOD trigger resized (input pair 0.75 by 0.5 um) and VL taken from the
+   midpoint of R1. At sf, -40 C, VREF 1.02 V on a 2.3 V/ms fall, the schematic asserts at 2.251 V,
+   where M1 carries 566 nA. That level is set by the power-up hold, which resets the latch once VH
+   falls under about 0.85 V, and not by the BOD trigger. A copy with the hold disconnected asserts at
+   1.979 V, where M1 carries 41 nA, within 25 mV of the turn-on at 20 nA. The floor of M1 is met by
+   this attempt; the hold is not. On the extracted netlist (``signoff run signoff/porbod.toml``, the
+   run of the repair of the first whole sign-off run) code 11 at sf_rh_cl, -40 C, VREF 1.02 V is
+   2.252 V slow and 2.226 V fast, and codes 00 and 10 give the same level there, which is the signature
+   of the hold. Unmet by 152 mV.
+
+The third attempt has to take the hold out of the code-11 level without losing what it does at the
+cold corners. With the hold switched off while the BOD trigger reports a healthy supply, the code-11
+level at this corner comes out near 1.98 V, but on the 23 V/ms fall at -40 C the trigger then no longer
+asserts on the way down (delay11 of about 120 us at tt and sf, -40 C, schematic). VL lags because VH
+decays only through R1 and M2 once M1 is off, and by the time it is low enough the pull-ups no longer
+see a VSG above their threshold. A bleed from vm to VSS speeds that decay, but it takes current away
+from M2 and so raises the turn-on of M1 again (codes 10 and 11 both at 2.36 V at this corner with 1 Mohm, in a trial
+without a new trim). Both are open.
