@@ -9,7 +9,7 @@ GDS := build/gds/porbod.gds
 # because a copied tree (a planted fault) must use its own sources
 PADTRIP := $(PY) -m padtripsizer.cli
 
-.PHONY: all venv size netlist layout rings gds test m1-turnon signoff clean
+.PHONY: all venv size netlist layout rings gds test m1-turnon schematic-table crossings signoff clean
 .DELETE_ON_ERROR:
 
 all: $(STAMP)
@@ -43,6 +43,14 @@ test: $(STAMP)
 
 m1-turnon: $(STAMP)
 	$(PY) benches/porbod/m1_turnon.py build/study/m1
+
+# the whole table on the schematic, every corner and sample; before a release
+schematic-table:
+	signoff sim signoff/porbod.toml ramp iq pd slow --schematic --out build/schematic-table
+
+# the iq testbench at crossings of the specification's ranges, written to doc/crossings.md
+crossings: $(STAMP) gds
+	$(PY) benches/porbod/crossings.py build/crossings
 
 # keep the figures even when sign-off fails, then pass its verdict on
 signoff:
