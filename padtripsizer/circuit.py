@@ -62,14 +62,15 @@ def nor2(name, a, b, y, size, group):
             _mos("nmos", f"{name}NB", y, b, "VSS", size["wn"], size["ln"], group)]
 
 
-def schmitt(prefix, vin, out, size, pullup):
-    """Filanovsky and Baltes trigger; pullup lists the PMOS devices from VDD to the p-side node."""
+def schmitt(prefix, vin, out, size, pullup, hysteresis=None):
+    """Filanovsky and Baltes trigger; pullup lists the PMOS devices from VDD to the p-side node,
+    and hysteresis, where given, is the net on the gate of N3 in place of the output."""
     n_mid, p_mid = f"{prefix.lower()}_n", f"{prefix.lower()}_p"
     group = {"XP": "por", "XB": "bod"}.get(prefix, prefix.lower())
     devices = [
         _mos("nmos", f"{prefix}N1", n_mid, vin, "VSS", size["w1"], size["l1"], group),
         _mos("nmos", f"{prefix}N2", out, vin, n_mid, size["w2"], size["l2"], group),
-        *stack("nmos", f"{prefix}N3", "VDD", out, n_mid, size["w3"], size["l3"], size.get("n3", 1), group),
+        *stack("nmos", f"{prefix}N3", "VDD", hysteresis or out, n_mid, size["w3"], size["l3"], size.get("n3", 1), group),
         _mos("pmos", f"{prefix}P5", out, vin, p_mid, size["w5"], size["l5"], group),
         *stack("pmos", f"{prefix}P6", "VSS", out, p_mid, size["w6"], size["l6"], size.get("n6", 1), group),
     ]
@@ -119,7 +120,11 @@ def devices(sizes):
             items.append(_mos("pmos", f"XB{tag}2", p_mid, "vl", mid, part["w2"], part["l2"], "bod"))
         return items
 
-    out += schmitt("XB", "vl", "bob", bod, bod_pullup)
+    # while blk masks the trigger its rising hysteresis is off, so that a wake-up from
+    # power-down between the two trips of a code comes back on the falling trip
+    out += schmitt("XB", "vl", "bob", bod, bod_pullup, hysteresis="bobh")
+    out += inverter("XBHI", "bob", "bobn", logic["gate"], "bod")
+    out += nor2("XBHN", "bobn", "blk", "bobh", logic["gate"], "bod")
 
     # code decode: selb high (composite B off) for code 11 only
     out += nand2("XCN", "CODE1", "CODE0", "selbn", logic["gate"], "logic")

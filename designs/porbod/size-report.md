@@ -9,5 +9,5 @@ Fitted at the corner: K'n 90.0 uA/V2, Vtn 0.739 V, K'p 36.8 uA/V2, |Vtp| 0.933 V
 | POR release | 2.750 | 2.420 | 2.757 |
 | POR falling trip |  | none | 2.524 |
 | BOD assert, code 00 | 2.400 | none | 2.400 |
-| BOD assert, code 10 | 2.150 | 2.228 | 2.150 |
+| BOD assert, code 10 | 2.150 | 2.207 | 2.149 |
 | BOD assert, code 11 | 1.900 | none | 2.019 |
