@@ -189,7 +189,7 @@ bcode0 code0 0 v = {bits[code[1]]}
 xdut vdd 0 vref code1 code0 pd rst_n porbod
 cload rst_n 0 1p
 bhalf half 0 v = v(vdd) / 2
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 trtol=1
 .control
 tran 0.5u {rise + 1e-4 + fall:.6g} 0 1u
 meas tran t_up when v(vdd)=0.9 rise=1

@@ -15,8 +15,8 @@ xdut vdd 0 vref code1 code0 pd rst_n porbod
 cload rst_n 0 1p
 bmargin margin 0 v = v(rst_n) - v(vdd) / 2
 
-* trapezoidal integration rings on the latch nodes, as in the ramp testbench
-.option method=gear reltol=1e-4
+* integration as in the ramp testbench, for the same latch hazards
+.option method=gear reltol=1e-4 trtol=1
 
 .control
 set noaskquit

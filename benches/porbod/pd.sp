@@ -50,8 +50,8 @@ cload rst_n 0 1p
 bmargin margin 0 v = v(rst_n) - v(vdd) / 2
 bratio ratio 0 v = v(rst_n) / max(v(vdd), 0.1)
 
-* trapezoidal integration rings on the latch nodes, as in the ramp testbench
-.option method=gear reltol=1e-4
+* integration as in the ramp testbench, for the same latch hazards
+.option method=gear reltol=1e-4 trtol=1
 
 .control
 set noaskquit

@@ -33,9 +33,10 @@ bhalf half 0 v = v(vdd) / 2
 bmargin margin 0 v = v(rst_n) - v(half)
 
 * trapezoidal integration rings on the latch nodes near 1 V and fakes a release
-* for one step, and at the default tolerance a long step can flip the latch while
-* a trigger output creeps; gear and a tighter reltol remove both
-.option method=gear reltol=1e-4
+* for one step, and a long step can flip the latch while a trigger output creeps
+* or while the other trigger switches. Gear with a tighter reltol and truncation
+* tolerance removes both; reruns at a 0.1 us step give the same levels
+.option method=gear reltol=1e-4 trtol=1
 
 .control
 set noaskquit

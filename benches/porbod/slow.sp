@@ -10,7 +10,7 @@ xdut vdd 0 vref code1 code0 pd rst_n porbod
 cload rst_n 0 1p
 bmargin margin 0 v = v(rst_n) - v(vdd) / 2
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 trtol=1
 
 .control
 set noaskquit
