@@ -43,7 +43,7 @@ the project's own commands; rows are those of signoff/porbod.toml and its includ
      - PD acts only while the latch is released (pde = PD and q), masks the reset input and starts the
        blanking node blk. blk is discharged by a 20 um long mirror of M2, so the blanking time starts
        only once the detector conducts again, and it masks the power-up hold too.
-     - rows pd_hold and por_pd, which wait for the pd testbench (signoff/pending).
+     - rows ipd, pd_hold and por_pd of the pd testbench (signoff/pending holds pd_hold and por_pd).
    * - 5
      - A missing release or assert only shortened the list of printed values; an early assert gives a
        negative delay.
@@ -102,20 +102,26 @@ Cases from the second review
      - A brief supply loss from the released state with PD high can bring the latch back released,
        and PD then masks both triggers.
      - high
-     - Not built yet. The set of the latch needs VH, and the power-up hold resets the latch while VH is
-       low, but both are masked by blk during PD, so nothing resets it when VDD collapses with PD high.
-     - signoff/pending; por_pd on a second power-up after a collapse, in the pd testbench.
+     - Open. The set of the latch needs VH, and the power-up hold resets the latch while VH is low, but
+       both are masked by blk during PD, so nothing resets it when VDD collapses with PD high. In
+       ``signoff run signoff/porbod.toml`` at revision d80c055 a 20 us collapse to 0.6 V with PD high
+       leaves RST_N released at every corner.
+     - the second por_pd of the pd testbench (signoff/pending).
    * - 6.2
      - Waking from power-down at a supply between the falling and rising trip of code 11 asserts
        RST_N, because VL restarts below the rising trip.
      - high
-     - Not built yet.
-     - signoff/pending; pd_hold at 2.65, 2.40 and 2.15 V for codes 00, 10 and 11.
+     - The rising hysteresis of the BOD trigger (N3) is off while blk masks it, so the trigger wakes on
+       its falling trip. On the schematic at tt, 50 C the pulses at 2.40 and 2.15 V gave a pd_hold
+       of 0.000 before and 1.000 after. In the run at revision d80c055 the remaining failures are
+       pulses taken under the corner's own assert level (see R4).
+     - pd_hold at 2.65, 2.40 and 2.15 V for codes 00, 10 and 11 in the pd testbench.
    * - 6.3
      - No testbench checks that brown-out detection returns after power-down.
      - high
-     - Not built yet.
-     - signoff/pending; a brown-out after wake-up in the pd testbench.
+     - Covered. After PD falls and the blanking has passed, a code-00 brown-out to 2.1 V asserts RST_N
+       and the recovery releases at the POR level (2.757 V on the schematic at tt, 50 C).
+     - the third por_pd of the pd testbench.
 
 Repair after the first whole sign-off run
 -----------------------------------------
@@ -200,9 +206,9 @@ review did not run the extracted netlist or the mismatch rows.
      - In power-down VH is 0, so the hold's PMOS conducted into XHM: 1.53 to 1.78 uA at 125 C against
        200 nA.
      - critical
-     - The hold is a NOR of VH and blk (series PMOS XHS). A probe on the new netlist gives 3.7 nA at
-       tt, 125 C and 8.8 nA at ff_rl_cl, 125 C, 3.6 V.
-     - row ipd, once the pd testbench lands (signoff/pending).
+     - The hold is a NOR of VH and blk (series PMOS XHS). In the run at revision d80c055 ipd is at most
+       15.6 nA (sf_rh_ch, 125 C, 3.6 V).
+     - row ipd.
    * - R2
      - The hold acts again on a falling supply and resets the latch at 2.0 to 2.26 V whatever the
        code: code 11 above 2.10 V in the cold, step10 and step11 near zero at sf.
@@ -244,8 +250,9 @@ review did not run the extracted netlist or the mismatch rows.
    * - R8
      - iq00 15.17 uA at ff_rl_cl, 125 C, VREF 0.98 V, 3.6 V.
      - medium
-     - Open.
-     - row iq00, once the iq testbench lands (signoff/pending).
+     - The detector current at 3.6 V is 4.6 uA. In the run at revision d80c055 iq00 is at most
+       14.77 uA (ff_rl_cl, 125 C, VREF 1.02 V).
+     - rows iq00 to iq11 and their mismatch rows.
    * - R9
      - At fs the fast power-up releases up to 0.135 V lower than the slow one.
      - medium
