@@ -19,7 +19,7 @@ CROSSINGS = [
 
 
 def run(name, corners, temps, supplies, refs, out):
-    command = ["signoff", "sim", CONFIG, BENCH, "--samples", "0", "--corner", corners, "--out", str(out),
+    command = ["signoff", "sim", CONFIG, BENCH, "--samples", "0", "--corner", corners, "--out", str(out.relative_to(ROOT)),
                "--at", f"temp={temps}", "--at", f"vdd={supplies}", "--at", f"vref={refs}"]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (out.parent / f"{out.name}.log").write_text(done.stdout + done.stderr)
@@ -51,11 +51,15 @@ def verdict(values):
 
 def main(argv):
     folder = ROOT / (argv[0] if argv else "build/crossings")
+    if not folder.resolve().is_relative_to(ROOT):
+        raise SystemExit(f"crossings: {folder} is outside the project")
     folder.mkdir(parents=True, exist_ok=True)
+    revision = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     lines = ["# Crossings", "",
              f"The {BENCH} testbench on the extracted netlist at corners that the specification's ranges allow "
              "but its table does not cross. A point breaks the block when RST_N is not released (the run "
-             f"prints no current) or a static current exceeds {LIMIT_UA:g} uA. Made by `make crossings`.", ""]
+             f"prints no current) or a static current exceeds {LIMIT_UA:g} uA. Made by `make crossings` "
+             f"at revision {revision or 'unknown'}.", ""]
     for index, (name, corners, temps, supplies, refs) in enumerate(CROSSINGS):
         out = folder / f"crossing{index}"
         command, status = run(name, corners, temps, supplies, refs, out)

@@ -15,7 +15,7 @@ make
 make test
 ```
 
-`make signoff` runs `signoff run signoff/porbod.toml` on what `make` has built and keeps a copy of its figures in build/values.csv. signoff/pending lists every row, cell and fault of the specification that is not met or not built yet, with its reason and best figure. CI (.ci/run) runs the tests, the build and the whole sign-off, and prints that list.
+`make signoff` runs `signoff run signoff/porbod.toml` on what `make` has built and keeps a copy of its figures in build/values.csv. signoff/pending lists every row, cell and fault of the specification that is not met or not built yet, with its reason and best figure. CI (.ci/run) runs the tests, the build and the whole sign-off, prints that list and prints the schematic table at the typical corner, which gates CI once no spec row is pending. `make schematic-table` runs the schematic table over every corner and sample, and `make crossings` runs the iq testbench at crossings of the specification's ranges and writes doc/crossings.md.
 
 ## Folders
 
