@@ -6,6 +6,7 @@ import pytest
 
 from padtripsizer import spice
 from padtripsizer.spice import SimulationError
+from standin import hysteretic
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches" / "porbod"
@@ -60,7 +61,6 @@ def stand_in(currents=(10e-6, 8e-6, 6e-6), sleeping=100e-9, release=RELEASE, fir
     their value to RST_N over VDD, clipped to 0..1: first over the first transient, second
     over the second (pd bench only; None leaves the stand-in without the phase parameter).
     """
-    band = "min(max((v(vdd, vss) - {}) / 0.02 + 0.5, 0), 1)"
     share = "min(max(v({}, vss) / max(v(vdd, vss), 0.1), 0), 1)"
     one, zero, asleep = share.format("code1"), share.format("code0"), share.format("pd")
     level = f"({one} > 0.5 ? ({zero} > 0.5 ? {CROSSINGS['11']} : {CROSSINGS['10']}) : {CROSSINGS['00']})"
@@ -72,13 +72,7 @@ def stand_in(currents=(10e-6, 8e-6, 6e-6), sleeping=100e-9, release=RELEASE, fir
         spans = [windows(first, "first"), windows(second, "second")]
     return "\n".join([
         ".subckt porbod vdd vss vref code1 code0 pd rst_n",
-        f"blevel level vss v = {level}",
-        f"bup up vss v = {band.format(release)}",
-        f"bdown down vss v = {band.format('v(level, vss)')}",
-        "bstate state vss v = v(up, vss) > 0.999 ? 1 : v(down, vss) < 0.001 ? 0 : v(held, vss)",
-        "rheld state held 100",
-        "cheld held vss 1n",
-        "bgate gate vss v = v(held, vss) > 0.5 ? v(down, vss) : v(up, vss)",
+        *hysteretic(level, release),
         *spans,
         f"bforce force vss v = {force}",
         "bout rst_n vss v = v(vdd, vss) * min(max(v(gate, vss) + v(force, vss), 0), 1)",

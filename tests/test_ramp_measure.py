@@ -6,6 +6,7 @@ import pytest
 
 from padtripsizer import spice
 from padtripsizer.spice import SimulationError
+from standin import BAND, hysteretic
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "porbod" / "ramp.sp"
@@ -47,25 +48,18 @@ def stand_in(levels=CROSSINGS, release=RELEASE, por_fall=POR_FALL, high=(), low=
     force RST_N high or low over stretches of the first transient (high, low) or the
     shallow-dip transient (dip_low), or hold POB low (pob_low), to remove or add edges.
     """
-    band = "min(max((v(vdd, vss) - {}) / 0.02 + 0.5, 0), 1)"
     one = "(v(code1, vss) > v(vdd, vss) / 2)"
     zero = "(v(code0, vss) > v(vdd, vss) / 2)"
     return "\n".join([
         ".subckt porbod vdd vss vref code1 code0 pd rst_n",
-        f"blevel level vss v = {one} ? ({zero} ? {levels['11']} : {levels['10']}) : {levels['00']}",
-        f"bup up vss v = {band.format(release)}",
-        f"bdown down vss v = {band.format('v(level, vss)')}",
-        "bstate state vss v = v(up, vss) > 0.999 ? 1 : v(down, vss) < 0.001 ? 0 : v(held, vss)",
-        "rheld state held 100",
-        "cheld held vss 1n",
-        "bgate gate vss v = v(held, vss) > 0.5 ? v(down, vss) : v(up, vss)",
+        *hysteretic(f"{one} ? ({zero} ? {levels['11']} : {levels['10']}) : {levels['00']}", release),
         pulses(high, "high"),
         pulses(low, "low"),
         pulses(dip_low, "diplow"),
         pulses(pob_low, "poblow"),
         "bforce force vss v = (2 - {phase}) * (v(high, vss) - v(low, vss)) - ({phase} - 1) * v(diplow, vss)",
         "bout rst_n vss v = v(vdd, vss) * min(max(v(gate, vss) + v(force, vss), 0), 1)",
-        f"bpob pob vss v = v(vdd, vss) * max(1 - {band.format(por_fall)} - v(poblow, vss), 0)",
+        f"bpob pob vss v = v(vdd, vss) * max(1 - {BAND.format(por_fall)} - v(poblow, vss), 0)",
         ".ends",
     ])
 
