@@ -121,3 +121,10 @@ decays only through R1 and M2 once M1 is off, and by the time it is low enough t
 see a VSG above their threshold. A bleed from vm to VSS speeds that decay, but it takes current away
 from M2 and so raises the turn-on of M1 again (codes 10 and 11 both at 2.36 V at this corner with 1 Mohm, in a trial
 without a new trim). Both are open.
+
+A schematic trial towards the third attempt combines a hold that fires lower (XHN 4 by 0.5 um), CT of
+5 by 5 um, switched composites 6 um long with the base composite trimmed by its length, and the
+feedback devices of the BOD trigger driven through a buffer, so that the trigger output carries less
+gate load. At tt, 50 C code 11 then comes from the trigger (1.888 V fast, 1.901 V slow) and at sf,
+-40 C, VREF 1.02 V it is 1.970 V fast and 1.996 V slow, but at fs, -40 C, VREF 0.98 V code 10 no longer
+asserts on the slow fall down to 1.85 V, so the trial was not taken into the design.
