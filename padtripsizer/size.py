@@ -112,8 +112,11 @@ class Detector:
         self.s1, self.s2 = det["w1"] / det["l1"], det["w2"] / det["l2"]
         self.d, self.vref = devices, vref
 
+    def vm_of(self, current):
+        return equations.saturation_vgs(self.d.kn, self.s2, current, self.d.vtn)
+
     def vh_of(self, current):
-        return equations.saturation_vgs(self.d.kn, self.s2, current, self.d.vtn) + current * self.r1
+        return self.vm_of(current) + current * self.r1
 
     def source_of(self, vdd, current):
         vs = vdd - current * self.r0
@@ -133,7 +136,7 @@ class Detector:
         current = self.current(vdd)
         if current <= 0:
             return 0.0, 0.0, 0.0
-        vm = equations.saturation_vgs(self.d.kn, self.s2, current, self.d.vtn)
+        vm = self.vm_of(current)
         return current, vm + current * self.r1, vm + current * self.r1b
 
 

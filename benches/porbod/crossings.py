@@ -18,7 +18,7 @@ CROSSINGS = [
 ]
 
 
-def run(name, corners, temps, supplies, refs, out):
+def run(corners, temps, supplies, refs, out):
     command = ["signoff", "sim", CONFIG, BENCH, "--samples", "0", "--corner", corners, "--out", str(out.relative_to(ROOT)),
                "--at", f"temp={temps}", "--at", f"vdd={supplies}", "--at", f"vref={refs}"]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -62,7 +62,7 @@ def main(argv):
              f"at revision {revision or 'unknown'}.", ""]
     for index, (name, corners, temps, supplies, refs) in enumerate(CROSSINGS):
         out = folder / f"crossing{index}"
-        command, status = run(name, corners, temps, supplies, refs, out)
+        command, status = run(corners, temps, supplies, refs, out)
         lines += [f"## {name[0].upper()}{name[1:]}", "", f"`{command}` (exit {status})", "",
                   "| Run | iq00 (uA) | iq10 (uA) | iq11 (uA) | Result |", "|---|---|---|---|---|"]
         for where, values in figures(out).items():
