@@ -9,7 +9,7 @@ GDS := build/gds/porbod.gds
 # because a copied tree (a planted fault) must use its own sources
 PADTRIP := $(PY) -m padtripsizer.cli
 
-.PHONY: all venv size netlist layout rings gds test m1-turnon schematic-table crossings signoff clean
+.PHONY: all venv fit size netlist layout rings gds test cases check m1-turnon schematic-table crossings signoff clean
 .DELETE_ON_ERROR:
 
 all: $(STAMP)
@@ -23,6 +23,10 @@ $(STAMP): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(PY) -m pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
+
+# the fits are committed; refit after a change of the kit or of the geometries in fit.py
+fit: $(STAMP)
+	$(PADTRIP) fit
 
 size: $(STAMP)
 	$(PADTRIP) size $(DESIGN)/target.toml
@@ -40,6 +44,13 @@ gds: layout rings
 
 test: $(STAMP)
 	$(PY) -m pytest
+
+# the 20 targets of the accuracy study, and the study itself (the cases testbench runs it in sign-off)
+cases: $(STAMP)
+	$(PADTRIP) cases
+
+check: $(STAMP)
+	$(PADTRIP) check tests/cases --out build/check
 
 m1-turnon: $(STAMP)
 	$(PY) benches/porbod/m1_turnon.py build/study/m1

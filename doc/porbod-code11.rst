@@ -128,3 +128,24 @@ feedback devices of the BOD trigger driven through a buffer, so that the trigger
 gate load. At tt, 50 C code 11 then comes from the trigger (1.888 V fast, 1.901 V slow) and at sf,
 -40 C, VREF 1.02 V it is 1.970 V fast and 1.996 V slow, but at fs, -40 C, VREF 0.98 V code 10 no longer
 asserts on the slow fall down to 1.85 V, so the trial was not taken into the design.
+
+The planted fault on code 11
+----------------------------
+
+The fault code11_pullup_halved draws both devices of the base composite at half their width and must
+push bod11_slow_tt out of 1.70 to 2.10 V. With the hold setting code 11 at tt, 50 C the level does not
+move (2.014 V faulted against 2.013 V sound, the whole run at d80c055). With the hold moved out of code 11, as in the schematic
+trial above (run folder /work/runs/lead/exp/e5), the trigger sets the level and the fault moves it from
+1.901 to 1.786 V at tt, 50 C on the slow fall, from 1.836 to 1.835 V at -40 C (where the hold takes over
+again) and from 1.859 to 1.723 V at 125 C. A shift of 115 mV does not leave a window that is 200 mV wide
+on either side of the target.
+
+The shift is small for a reason that no resizing of the trigger removes. Near its falling trip the
+composite and the input pair both run in weak inversion, so halving the pull-up current moves the trip at
+VL by about n Ut ln 2, some 30 to 40 mV at 50 C. The detector turns a shift at VL into a shift in VDD by
+the inverse of the difference between the slopes of VL and of the trip against VDD, about 3 in this design,
+which gives the 115 mV. The same factor multiplies every threshold offset at VL, and a 100 mV shift of the
+PMOS threshold between corners changes the weak-inversion current by about a decade, ten times what the
+fault does. A trigger in which halving the base composite moves code 11 by more than 200 mV would
+therefore spread code 11 over the corners by well over the 400 mV of its window, so the fault is not caught
+by this design, and the row stays in signoff/pending.

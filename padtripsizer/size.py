@@ -4,12 +4,17 @@ then the trigger widths trimmed in ngspice at the target's corner."""
 import argparse
 import copy
 import json
+import math
 import sys
 import tempfile
 import tomllib
 from pathlib import Path
 
+import optuna
+from scipy.optimize import brentq
+
 from . import circuit, equations, fit, kit, spice
+from .layout import block
 
 CODES = ("00", "10", "11")
 SHEET = 2000.0
@@ -30,12 +35,12 @@ DEVICES = {
                        "wq": 2.0, "lq": 0.5}},
 }
 
-# trim brackets of the widths that ngspice sets (um)
-BRACKETS = {"por": (0.42, 4.0), "b": (0.42, 4.0), "c": (0.42, 16.0)}
+# trim brackets of the sizes that ngspice sets (um): widths, and the length of the hold's pull-down
+BRACKETS = {"por": (0.42, 4.0), "b": (0.42, 4.0), "c": (0.42, 16.0), "hold": (0.5, 16.0)}
 
-# at tt the power-up hold asserts above the code-11 trip of the bod trigger, so the
-# base composite is not trimmed; it is drawn at the longest length and twice the
-# least width
+# at tt the power-up hold asserts above the code-11 trip of the bod trigger, so code 11
+# is trimmed by the length of the hold's pull-down, and the base composite is drawn at
+# the longest length and twice the least width
 BASE_WIDTH = 0.84
 BASE_LENGTH = 20.0
 SWITCHED_LENGTH = 20.0
@@ -101,76 +106,282 @@ class Devices:
         self.kp, self.vtp = fit.square_law("pmos", 10.0, 1.0, process, temp, vgs=(1.2, 1.5))
 
 
-class Detector:
-    """VS, VH and VL of the level detector at one VDD, from equations 1.1 and 1.2 and Kirchhoff's law."""
+FITS = Path(__file__).resolve().parents[1] / "fits" / "porbod.json"
+TEMPS = (-40, 50, 125)
+VREF_ENDS = (0.98, 1.02)
+WINDOWS = {"por_release": (2.55, 2.95), "bod00": (2.20, 2.60), "bod10": (1.95, 2.35), "bod11": (1.70, 2.10)}
+MARGIN = 0.05
+SLOPE = 0.05
+TURN_ON = 0.1
+TURN_ON_CURRENT = 20e-9
+SWITCHED_LENGTHS = (4.0, 6.0, 8.0, 10.0, 15.0, 20.0)
+FIT_KEYS = ("k_prime", "vth", "n", "theta", "gamma")
+LEVELS = ("por_rise", "por_fall", "bod_rise", "hold", "trip00", "trip10", "trip11",
+          "release", "bod00", "bod10", "bod11", "turn_on")
+TRIALS = 12
+SEED = 7
+LEAST_WIDTH = 0.42
 
-    def __init__(self, sizes, devices, vref):
+
+def corner_fits(fits, kind, process, temp):
+    try:
+        return fits["mos"][kind][process][str(int(temp)) if float(temp).is_integer() else str(temp)]
+    except KeyError:
+        listed = ", ".join(fits.get("mos", {}).get(kind, {}).get(process, {})) or "none"
+        raise SizeError(f"no {kind} fit at {process}, {temp} C in the fits (temperatures: {listed})") from None
+
+
+def geometry_fit(table, w, l):
+    """The fit at W and L, interpolated in log W between the listed widths of a listed length and
+    in log L between the listed lengths around l; outside the listed sizes the nearest holds."""
+    listed = {}
+    for key, value in table.items():
+        width, length = (float(part) for part in key.split("x"))
+        listed.setdefault(length, []).append((width, value))
+
+    def at_length(length):
+        row = sorted(listed[length], key=lambda item: item[0])
+        return interpolate([(math.log(width), value) for width, value in row], math.log(w))
+
+    lengths = sorted(listed)
+    return interpolate([(math.log(length), at_length(length)) for length in lengths], math.log(l))
+
+
+def interpolate(points, x):
+    if x <= points[0][0]:
+        return points[0][1]
+    if x >= points[-1][0]:
+        return points[-1][1]
+    for (x0, f0), (x1, f1) in zip(points, points[1:]):
+        if x0 <= x <= x1:
+            t = (x - x0) / (x1 - x0) if x1 > x0 else 0.0
+            return {key: f0[key] + t * (f1[key] - f0[key]) for key in FIT_KEYS}
+
+
+class Model:
+    """porbod at one corner over weak and strong inversion: the detector from equations 1.1 and
+    1.2 with Kirchhoff's law, the triggers from 1.3 to 1.5, and the power-up hold, which resets
+    the latch while VH is under the threshold of its inverter."""
+
+    def __init__(self, sizes, fits, process, temp, vref, res="typ"):
+        self.ut = equations.thermal_voltage(temp)
+        self.vref = vref
+        self.sizes = sizes
+        nfits, pfits = corner_fits(fits, "nmos", process, temp), corner_fits(fits, "pmos", process, temp)
+        self.nmos = lambda w, l, count=1: (geometry_fit(nfits, w, l), w / (l * count))
+        self.pmos = lambda w, l, count=1: (geometry_fit(pfits, w, l), w / (l * count))
+        try:
+            passive = fits["res"][res][str(int(temp))]
+        except KeyError:
+            raise SizeError(f"no resistor fit for corner {res} at {temp} C in the fits") from None
         det = sizes["detector"]
-        self.r0 = resistor_ohms(det["r0_l"], det["r_w"])
-        self.r1b = resistor_ohms(det["r1b_l"], det["r_w"])
-        self.r1 = resistor_ohms(det["r1a_l"], det["r_w"]) + self.r1b
-        self.s1, self.s2 = det["w1"] / det["l1"], det["w2"] / det["l2"]
-        self.d, self.vref = devices, vref
+        ohms = lambda length: 2.0 * passive["head"] + passive["sheet"] * length / det["r_w"]
+        self.r0, self.r1b = ohms(det["r0_l"]), ohms(det["r1b_l"])
+        self.r1 = ohms(det["r1a_l"]) + self.r1b
+        self.m1 = self.pmos(det["w1"], det["l1"])
+        self.m2 = self.nmos(det["w2"], det["l2"])
+        self.solved, self.found, self.slopes = {}, {}, {}
 
     def vm_of(self, current):
-        return equations.saturation_vgs(self.d.kn, self.s2, current, self.d.vtn)
+        return max(equations.ekv_vgs(*self.m2, self.ut, max(current, 1e-18)), 0.0)
 
-    def vh_of(self, current):
-        return self.vm_of(current) + current * self.r1
-
-    def source_of(self, vdd, current):
+    def m1_current(self, vdd, current):
         vs = vdd - current * self.r0
-        vh = self.vh_of(current)
-        vsg = vs - self.vref
-        drawn = equations.triode_current(self.d.kp, self.s1, vsg, self.d.vtp, vs - vh)
-        return drawn - current
-
-    def current(self, vdd):
-        turn_on = self.vref + self.d.vtp
-        if vdd <= turn_on + 1e-3:
-            return 0.0
-        return equations.crossing(lambda i: self.source_of(vdd, i), 1e-12, (vdd - turn_on) / self.r0,
-                                  f"detector current at {vdd:.2f} V")
+        vh = self.vm_of(current) + current * self.r1
+        return equations.ekv_current(*self.m1, self.ut, vs - self.vref, 0.0, max(vs - vh, 0.0))
 
     def nodes(self, vdd):
-        current = self.current(vdd)
-        if current <= 0:
-            return 0.0, 0.0, 0.0
-        vm = self.vm_of(current)
-        return current, vm + current * self.r1, vm + current * self.r1b
+        """Detector current, VH and VL at one VDD."""
+        if vdd not in self.solved:
+            top = max(vdd - self.vref, 1e-3) / self.r0
+            balance = lambda current: self.m1_current(vdd, current) - current
+            current = 0.0 if balance(1e-16) <= 0 else equations.brentq(balance, 1e-16, top, xtol=1e-15)
+            vm = self.vm_of(current)
+            self.solved[vdd] = (current, vm + current * self.r1, vm + current * self.r1b)
+        return self.solved[vdd]
+
+    def trigger(self, part, pullups):
+        return {"n1": self.nmos(part["w1"], part["l1"]), "n2": self.nmos(part["w2"], part["l2"]),
+                "n3": self.nmos(part["w3"], part["l3"], part.get("n3", 1)),
+                "p5": self.pmos(part["w5"], part["l5"]), "p6": self.pmos(part["w6"], part["l6"], part.get("n6", 1)),
+                "pullups": pullups}
+
+    def composites(self, tags):
+        out = []
+        for tag in tags:
+            part = self.sizes["bod"][f"composite_{tag}"]
+            out.append((self.pmos(part["w1"], part["l1"])[0], equations.composite_ratio(part["w1"] / part["l1"], part["w2"] / part["l2"])))
+        return out
+
+    def hold_trip(self, vdd):
+        hold = self.sizes["logic"]["hold"]
+        up, down = self.pmos(hold["wp"], hold["lp"]), self.nmos(hold["wn"], hold["ln"])
+        balance = lambda vh: (equations.ekv_current(*down, self.ut, vh, 0.0, vdd)
+                              - equations.ekv_current(*up, self.ut, vdd - vh, 0.0, vdd))
+        return equations.brentq(balance, 0.0, vdd, xtol=1e-6)
+
+    def level(self, node, trip, rising, low=0.8, high=3.6, step=0.04):
+        """VDD at which node crosses trip in the sense of the ramp, and the slope of node - trip there."""
+        gap = lambda vdd: self.nodes(vdd)[node] - trip(vdd)
+        grid = [round(low + k * step, 6) for k in range(int(round((high - low) / step)) + 1)]
+        before = None
+        for vdd in (grid if rising else grid[::-1]):
+            try:
+                now = (vdd, gap(vdd))
+            except equations.EquationError:
+                continue
+            if before is not None and (before[1] < 0 <= now[1] if rising else before[1] >= 0 > now[1]):
+                found = equations.brentq(gap, min(before[0], vdd), max(before[0], vdd), xtol=1e-5)
+                return found, (now[1] - before[1]) / (now[0] - before[0])
+            before = now
+        return None, None
+
+    def turn_on(self):
+        """VDD at which M1 carries TURN_ON_CURRENT."""
+        return equations.brentq(lambda vdd: self.nodes(vdd)[0] - TURN_ON_CURRENT, self.vref, 3.6, xtol=1e-5)
+
+    def get(self, name):
+        """One level in VDD (or None), computed once."""
+        if name not in self.found:
+            self.found[name], self.slopes[name] = self._level(name)
+        return self.found[name]
+
+    def _level(self, name):
+        por, bod = self.sizes["por"], self.sizes["bod"]
+        sensed = 1 if por.get("senses", "vh") == "vh" else 2
+        if name in ("por_rise", "por_fall"):
+            devices = self.trigger(por, [self.pmos(por["w4"], por["l4"])])
+            rising = name == "por_rise"
+            return self.level(sensed, lambda v: equations.trigger_trip(v, self.ut, devices, rising), rising)
+        if name == "bod_rise":
+            devices = self.trigger(bod, self.composites("abc"))
+            return self.level(2, lambda v: equations.trigger_trip(v, self.ut, devices, True), True)
+        if name == "hold":
+            return self.level(1, self.hold_trip, True)
+        if name.startswith("trip"):
+            devices = self.trigger(bod, self.composites({"00": "abc", "10": "ab", "11": "a"}[name[4:]]))
+            return self.level(2, lambda v: equations.trigger_trip(v, self.ut, devices, False), False)
+        if name == "release":
+            rises = [self.get(key) for key in ("por_rise", "bod_rise", "hold")]
+            return (None if None in rises else max(rises)), None
+        if name in ("bod00", "bod10", "bod11"):
+            trip = self.get("trip" + name[3:])
+            return (None if trip is None else max(trip, self.get("hold") or 0.0)), None
+        if name == "turn_on":
+            return self.turn_on(), None
+        raise SizeError(f"no level named {name}")
+
+    def levels(self):
+        for name in LEVELS:
+            self.get(name)
+        return dict(self.found), dict(self.slopes)
 
 
-def predict(sizes, devices, vref, vdd_top):
-    """Release, POR falling trip and BOD levels by the equations."""
-    det = Detector(sizes, devices, vref)
-    por, bod = sizes["por"], sizes["bod"]
-    k_por_rise = (por["w1"] / por["l1"]) / (por["w3"] / por["l3"])
-    k_por_fall = (por["w4"] / por["l4"]) / (por["w6"] / por["l6"])
-    k_bod_rise = (bod["w1"] / bod["l1"]) / (bod["w3"] / bod["l3"])
-    k6 = bod["w6"] / bod["l6"]
-    low, high = vref + devices.vtp + 0.01, vdd_top
-    vh = lambda v: det.nodes(v)[1]
-    vl = lambda v: det.nodes(v)[2]
-    def level(name, function):
-        try:
-            return equations.crossing(function, low, high, name)
-        except equations.EquationError:
-            return None
+def predict(sizes, fits, process, temp, vref, res="typ"):
+    """Levels in VDD by the equations at one corner."""
+    return Model(sizes, fits, process, temp, vref, res).levels()[0]
 
-    out = {}
-    out["por_rise"] = level("POR rising trip", lambda v: vh(v) - equations.rising_trip(v, k_por_rise, devices.vtn))
-    out["bod_rise"] = level("BOD rising trip", lambda v: vl(v) - equations.rising_trip(v, k_bod_rise, devices.vtn))
-    rises = [value for value in (out["por_rise"], out["bod_rise"]) if value is not None]
-    out["release"] = max(rises) if len(rises) == 2 else None
-    out["por_fall"] = level("POR falling trip", lambda v: vh(v) - equations.falling_trip(v, k_por_fall, devices.vtp))
-    pull = {}
-    for tag in "abc":
-        part = bod[f"composite_{tag}"]
-        pull[tag] = equations.composite_ratio(part["w1"] / part["l1"], part["w2"] / part["l2"])
-    for code, tags in (("00", "abc"), ("10", "ab"), ("11", "a")):
-        k4 = sum(pull[tag] for tag in tags)
-        out[f"bod{code}"] = level(f"BOD code {code}", lambda v: vl(v) - equations.falling_trip(v, k4 / k6, devices.vtp))
-    return out
+
+def corner_table(sizes, fits):
+    """Predicted levels at every process, temperature, VREF end and resistor extreme."""
+    rows = []
+    for process in kit.PROCESSES:
+        for temp in TEMPS:
+            for vref in VREF_ENDS:
+                for res in ("low", "high"):
+                    rows.append(((process, temp, vref, res), predict(sizes, fits, process, temp, vref, res)))
+    return rows
+
+
+def violations(sizes, fits, target):
+    """The constraints of the sizing at the target's corner, each as (name, amount in V); an
+    amount above zero breaks the constraint."""
+    corner, levels = target["corner"], target["levels"]
+    model = Model(sizes, fits, corner["process"], corner["temp"], corner["vref"])
+    found, slopes = model.levels()
+    out = []
+    for key, (low, high) in WINDOWS.items():
+        name = "release" if key == "por_release" else key
+        value = found[name]
+        if value is None:
+            out.append((f"{key} window: no crossing", math.inf))
+            continue
+        out.append((f"{key} window", max(low + MARGIN - value, value - high + MARGIN)))
+        order = [found[key] for key in ("release", "bod00", "bod10", "bod11")]
+    if None not in order:
+        for (upper, lower), (a, b) in zip(zip(order, order[1:]), zip(("release", "bod00", "bod10"), ("bod00", "bod10", "bod11"))):
+            out.append((f"50 mV step {a} to {b}", 0.05 - (upper - lower)))
+    for key in ("trip00", "trip10", "trip11", "por_rise", "bod_rise"):
+        if slopes.get(key) is not None:
+            # the node must leave the trip behind as VDD moves on: rising past a rising trip, and
+            # staying above a falling trip
+            out.append((f"slope at {key}", SLOPE - slopes[key]))
+    if found["bod_rise"] is not None and found["release"] is not None:
+        out.append(("bod rising trip under the POR release", found["bod_rise"] - found["por_rise"]))
+    for vref in (corner["vref"] * VREF_ENDS[0], corner["vref"] * VREF_ENDS[1]):
+        tilted = Model(sizes, fits, corner["process"], corner["temp"], vref).levels()[0]
+        if tilted["bod11"] is not None:
+            out.append((f"M1 turn-on under bod11 at VREF {vref:.3f} V", tilted["turn_on"] + TURN_ON - tilted["bod11"]))
+    return out, found
+
+
+def solve_width(sizes, setter, fits, target, key, bracket):
+    """The size that puts one predicted level on its target (scipy), or an edge of the bracket."""
+    corner = target["corner"]
+    goal = target["levels"][key]
+    name = "release" if key == "por_release" else key
+
+    def miss(log_width):
+        setter(sizes, round(math.exp(log_width), 3))
+        value = Model(sizes, fits, corner["process"], corner["temp"], corner["vref"]).get(name)
+        return (value if value is not None else 0.0) - goal
+
+    low, high = math.log(bracket[0]), math.log(bracket[1])
+    a, b = miss(low), miss(high)
+    if a * b > 0:
+        width = bracket[0] if abs(a) < abs(b) else bracket[1]
+    else:
+        width = math.exp(brentq(miss, low, high, xtol=1e-3))
+    setter(sizes, round(width, 2))
+    return round(width, 2)
+
+
+def equation_sizes(sizes, fits, target, length):
+    """Widths of the switched composites and the POR input pair from the equations, at one switched length."""
+    trial = copy.deepcopy(sizes)
+    setter_b, setter_c = set_composite("b", length), set_composite("c", length)
+    solve_width(trial, setter_b, fits, target, "bod10", bracket("b", length))
+    solve_width(trial, setter_c, fits, target, "bod00", bracket("c", length))
+    solve_width(trial, set_hold, fits, target, "bod11", BRACKETS["hold"])
+    solve_width(trial, set_por, fits, target, "por_release", BRACKETS["por"])
+    return trial
+
+
+def choose_length(sizes, fits, target):
+    """The switched composites' length at least drawn area under the constraints (optuna over
+    the listed lengths, a seeded sampler and a fixed trial count)."""
+    optuna.logging.set_verbosity(optuna.logging.WARNING)
+    found = {}
+
+    def objective(trial):
+        length = trial.suggest_categorical("length", SWITCHED_LENGTHS)
+        if length not in found:
+            sized = equation_sizes(sizes, fits, target, length)
+            broken, _ = violations(sized, fits, target)
+            worst = max(broken, key=lambda item: item[1])
+            found[length] = (block.area(sized), worst, sized)
+        area, worst, _ = found[length]
+        return area if worst[1] <= 0 else area + 1e6 * (1.0 + min(worst[1], 10.0))
+
+    study = optuna.create_study(direction="minimize", sampler=optuna.samplers.TPESampler(seed=SEED))
+    study.optimize(objective, n_trials=TRIALS)
+    feasible = {length: item for length, item in found.items() if item[1][1] <= 0}
+    if not feasible:
+        length, (area, worst, _) = min(found.items(), key=lambda item: item[1][1][1])
+        raise SizeError(f"no switched length meets the constraints; binding: {worst[0]} by {worst[1] * 1e3:.0f} mV "
+                        f"at the best point (length {length} um, {area:.0f} um2)")
+    length = min(feasible, key=lambda key: (feasible[key][0], key))
+    return length, feasible[length][0], feasible[length][2]
 
 
 def sweep_deck(sizes, target, code):
@@ -249,17 +460,28 @@ def set_por(sizes, width):
     sizes["por"]["w1"] = sizes["por"]["w2"] = width
 
 
+def set_hold(sizes, length):
+    sizes["logic"]["hold"]["ln"] = length
+
+
 def set_base(sizes, length):
     sizes["bod"]["composite_a"] = {"w1": BASE_WIDTH, "l1": length, "w2": BASE_WIDTH, "l2": length}
 
 
-def set_composite(tag):
+def set_composite(tag, length):
     def setter(sizes, width):
-        sizes["bod"][f"composite_{tag}"] = {"w1": width, "l1": SWITCHED_LENGTH, "w2": width, "l2": SWITCHED_LENGTH}
+        sizes["bod"][f"composite_{tag}"] = {"w1": width, "l1": length, "w2": width, "l2": length}
     return setter
 
 
-def size(target, folder):
+def bracket(tag, length):
+    """Trim bracket of a switched composite's width at one length: the listed one scaled by the length."""
+    low, high = BRACKETS[tag]
+    return low, max(round(high * length / SWITCHED_LENGTH * 1.5, 2), 1.0)
+
+
+def size(target, folder, fits=None):
+    fits = fits or fit.load(FITS)
     corner, levels, budget, timing = target["corner"], target["levels"], target["budget"], target["timing"]
     devices = Devices(corner["process"], corner["temp"])
     sizes = copy.deepcopy(DEVICES)
@@ -275,35 +497,59 @@ def size(target, folder):
     det["r1b_l"] = round(r1_l - det["r1a_l"], 2)
     det["ct_w"], det["ct_l"] = timing["ct_w"], timing["ct_l"]
 
-    # starting sizes for the trims
+    # starting sizes, then the switched length and the widths that the equations give
     set_por(sizes, 0.6)
     set_base(sizes, BASE_LENGTH)
     for tag, width in (("b", 0.42), ("c", 1.5)):
-        set_composite(tag)(sizes, width)
+        set_composite(tag, SWITCHED_LENGTH)(sizes, width)
+    length, area, sizes = choose_length(sizes, fits, target)
 
     # the release first, so that every trim run releases; the switched composites
     # set codes 10 and 00, and the release is trimmed again last, because the bod
     # trigger's rising trip can hold it back
     trim(sizes, target, folder, set_por, BRACKETS["por"], "00", "release", levels["por_release"], rising=False)
-    trim(sizes, target, folder, set_composite("b"), BRACKETS["b"], "10", "assert", levels["bod10"], rising=True)
-    trim(sizes, target, folder, set_composite("c"), BRACKETS["c"], "00", "assert", levels["bod00"], rising=True)
+    trim(sizes, target, folder, set_composite("b", length), bracket("b", length), "10", "assert", levels["bod10"], rising=True)
+    trim(sizes, target, folder, set_composite("c", length), bracket("c", length), "00", "assert", levels["bod00"], rising=True)
+    trim(sizes, target, folder, set_hold, BRACKETS["hold"], "11", "assert", levels["bod11"], rising=True)
     trim(sizes, target, folder, set_por, BRACKETS["por"], "00", "release", levels["por_release"], rising=False)
 
     simulated = {code: simulate(sizes, target, code, folder) for code in CODES}
-    predicted = predict(sizes, devices, corner["vref"], 3.6)
+    predicted = predict(sizes, fits, corner["process"], corner["temp"], corner["vref"])
+    predicted["area"] = area
+    predicted["length"] = length
     return sizes, simulated, predicted, devices
 
 
-def report(target_path, sizes, simulated, predicted, devices, target):
+def corner_summary(sizes, fits):
+    """Spread of the predicted levels over every corner, and the corners outside the windows."""
+    rows = corner_table(sizes, fits)
+    lines = ["| Level | Window | Lowest | Highest | Outside | Worst corner |", "|---|---|---|---|---|---|"]
+    for key, (low, high) in WINDOWS.items():
+        name = "release" if key == "por_release" else key
+        found = [(values[name], where) for where, values in rows]
+        missing = [where for value, where in found if value is None]
+        present = [(value, where) for value, where in found if value is not None]
+        outside = [(value, where) for value, where in present if not low <= value <= high]
+        worst = max(outside, key=lambda item: max(low - item[0], item[0] - high), default=None)
+        label = "none" if worst is None else f"{worst[0]:.3f} V at {worst[1][0]} {worst[1][1]} C, VREF {worst[1][2]}, R {worst[1][3]}"
+        lowest = f"{min(present)[0]:.3f}" if present else "none"
+        highest = f"{max(present)[0]:.3f}" if present else "none"
+        lines.append(f"| {key} | {low:.2f} to {high:.2f} | {lowest} | {highest} | "
+                     f"{len(outside) + len(missing)} of {len(rows)} | {label} |")
+    return lines
+
+
+def report(target_path, sizes, simulated, predicted, devices, target, fits=None):
     corner = target["corner"]
     rows = [("POR release", "por_release", predicted["release"], simulated["00"]["release"]),
             ("POR falling trip", None, predicted["por_fall"], simulated["00"]["por_fall"])]
     for code in CODES:
         rows.append((f"BOD assert, code {code}", f"bod{code}", predicted[f"bod{code}"], simulated[code]["assert"]))
     lines = [f"# porbod sizing at {corner['process']}, {corner['temp']} C, VREF {corner['vref']} V", "",
-             f"Made by `padtripsizer size {target_path}`. The levels are in volts of VDD; the simulated ones come "
-             f"from {target['timing']['ramp_v_per_ms']} V/ms ramps of the schematic in ngspice.", "",
-             f"Fitted at the corner: K'n {devices.kn * 1e6:.1f} uA/V2, Vtn {devices.vtn:.3f} V, "
+             f"Made by `padtripsizer size {target_path}`. The levels are in volts of VDD. The equations take the "
+             f"devices from fits/porbod.json over weak and strong inversion; the simulated levels come "
+             f"from {target['timing']['ramp_v_per_ms']} V/ms ramps of the schematic in ngspice, which trim the widths.", "",
+             f"Square-law figures of the detector sizing: K'n {devices.kn * 1e6:.1f} uA/V2, Vtn {devices.vtn:.3f} V, "
              f"K'p {devices.kp * 1e6:.1f} uA/V2, |Vtp| {devices.vtp:.3f} V.", "",
              "| Level | Target | Equations | ngspice |", "|---|---|---|---|"]
     def show(value):
@@ -311,6 +557,17 @@ def report(target_path, sizes, simulated, predicted, devices, target):
     for label, key, eq, sim in rows:
         goal = f"{target['levels'][key]:.3f}" if key else ""
         lines.append(f"| {label} | {goal} | {show(eq)} | {show(sim)} |")
+    lines += ["", f"By the equations the power-up hold resets the latch below {show(predicted['hold'])} V, and the "
+              f"BOD trigger alone would assert code 11 at {show(predicted['trip11'])} V. M1 carries "
+              f"{TURN_ON_CURRENT * 1e9:.0f} nA at {show(predicted['turn_on'])} V.", "",
+              f"The switched composites are {predicted['length']:g} um long, the length of least drawn area "
+              f"({SWITCHED_LENGTHS} tried by optuna, {TRIALS} trials, seed {SEED}). Area predicted from the "
+              f"equation widths: {predicted['area']:.1f} um2; drawn with the trimmed widths: {block.area(sizes):.1f} um2 "
+              f"({(block.area(sizes) / predicted['area'] - 1) * 100:+.1f} %)."]
+    if fits is not None:
+        lines += ["", "Predicted levels over the five processes, -40, 50 and 125 C, VREF 0.98 and 1.02 V and the "
+                  "low and high resistor corners, against the specification's windows:", ""]
+        lines += corner_summary(sizes, fits)
     return "\n".join(lines) + "\n"
 
 
@@ -318,11 +575,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="padtripsizer size", description="Size porbod from a target file.")
     parser.add_argument("target", help="target TOML, such as designs/porbod/target.toml")
     parser.add_argument("--out", help="sizes JSON (default: sizes.json beside the target)")
+    parser.add_argument("--fits", default=str(FITS), help="device fits (default: fits/porbod.json)")
     args = parser.parse_args(argv)
     try:
         target = read_target(args.target)
+        fits = fit.load(args.fits)
         with tempfile.TemporaryDirectory(prefix="size-") as folder:
-            sizes, simulated, predicted, devices = size(target, folder)
+            sizes, simulated, predicted, devices = size(target, folder, fits)
     except (SizeError, kit.KitError, fit.FitError, equations.EquationError, spice.SimulationError) as error:
         print(f"padtripsizer size: {error}", file=sys.stderr)
         return 1
@@ -334,7 +593,7 @@ def main(argv=None):
     out = Path(args.out) if args.out else Path(args.target).with_name("sizes.json")
     sizes["generated"] = f"padtripsizer size {args.target}"
     out.write_text(json.dumps(sizes, indent=1) + "\n")
-    text = report(args.target, sizes, simulated, predicted, devices, target)
+    text = report(args.target, sizes, simulated, predicted, devices, target, fits)
     out.with_name("size-report.md").write_text(text)
     print(text, end="")
     return 0

@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 from padtripsizer import equations as eq
@@ -71,3 +73,56 @@ def test_crossing_finds_the_root_and_refuses_no_root():
     assert eq.crossing(lambda v: v - 2.5, 1.0, 3.6, "line") == pytest.approx(2.5, abs=1e-4)
     with pytest.raises(eq.EquationError, match="no crossing"):
         eq.crossing(lambda v: v + 1.0, 1.0, 3.6, "line")
+
+
+NMOS = {"k_prime": 100e-6, "vth": 0.7, "n": 1.5, "gamma": 0.0}
+UT = 0.0278
+
+
+def test_ekv_current_in_strong_inversion_is_the_square_law():
+    # k' (W/L) (Vgs - Vth)^2 / 2n = 100 uA/V2 * 10 * 1.3^2 / 3
+    assert eq.ekv_current(NMOS, 10, UT, 2.0, 0.0, 3.0) == pytest.approx(563.33e-6, rel=1e-4)
+
+
+def test_ekv_current_gains_a_decade_per_n_ut_ln10_in_weak_inversion():
+    step = 1.5 * UT * math.log(10)
+    low = eq.ekv_current(NMOS, 10, UT, 0.3, 0.0, 3.0)
+    assert eq.ekv_current(NMOS, 10, UT, 0.3 + step, 0.0, 3.0) / low == pytest.approx(10, rel=0.02)
+
+
+def test_ekv_body_effect_raises_the_threshold():
+    body = dict(NMOS, gamma=0.5)
+    # a source 0.5 V over the bulk moves the threshold by 0.5 (sqrt(1.3) - sqrt(0.8))
+    shift = 0.5 * (math.sqrt(1.3) - math.sqrt(0.8))
+    assert eq.ekv_current(body, 10, UT, 2.5, 0.5, 3.0) == pytest.approx(
+        eq.ekv_current(NMOS, 10, UT, 2.0 - shift, 0.0, 2.5), rel=1e-6)
+
+
+def test_ekv_vgs_inverts_the_current():
+    for vgs in (0.4, 0.7, 1.5):
+        current = eq.ekv_current(NMOS, 4, UT, vgs, 0.0, vgs)
+        assert eq.ekv_vgs(NMOS, 4, UT, current) == pytest.approx(vgs, abs=1e-4)
+
+
+# with n = 1 and no body effect two devices in series are exactly one of the summed length,
+# so the shortcut that the trip takes on the side whose feedback device is off stays exact
+SERIES = dict(NMOS, n=1.0)
+
+
+def mirror_devices(pull=1.0):
+    return {"n1": (SERIES, 2.0), "n2": (SERIES, 2.0), "n3": (SERIES, 0.05), "p5": (SERIES, 2.0),
+            "p6": (SERIES, 0.05), "pullups": [(SERIES, 2.0 * pull)]}
+
+
+def test_trigger_trips_of_a_mirrored_trigger_add_up_to_vdd():
+    rising = eq.trigger_trip(3.3, UT, mirror_devices(), True)
+    falling = eq.trigger_trip(3.3, UT, mirror_devices(), False)
+    assert rising > 1.65 > falling
+    assert rising + falling == pytest.approx(3.3, abs=1e-4)
+
+
+def test_a_stronger_pull_up_raises_the_falling_trip():
+    # equation 1.4: a larger k4 moves the falling trip up
+    weak = eq.trigger_trip(3.3, UT, mirror_devices(0.5), False)
+    strong = eq.trigger_trip(3.3, UT, mirror_devices(2.0), False)
+    assert strong > weak + 0.02

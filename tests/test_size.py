@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 import pytest
@@ -80,3 +81,62 @@ def test_a_crash_in_a_trim_run_raises_instead_of_reading_as_a_missing_edge(tmp_p
     sizes["bod"]["composite_a"]["w1"] = 0.2
     with pytest.raises(spice.SimulationError):
         size.simulate(sizes, target, "11", tmp_path / "run")
+
+
+FIT = {"k_prime": 50e-6, "vth": 0.9, "n": 1.6, "theta": 0.3, "gamma": 0.5}
+
+
+def test_geometry_fit_interpolates_in_log_width_and_log_length():
+    table = {"0.42x20": dict(FIT, vth=0.90), "4x20": dict(FIT, vth=1.00), "1x0.5": dict(FIT, vth=0.70)}
+    middle = (0.42 * 4) ** 0.5
+    assert size.geometry_fit(table, middle, 20.0)["vth"] == pytest.approx(0.95)
+    # 15 um lies ln(30)/ln(40) of the way from 0.5 to 20 um; at 0.5 um the one width listed holds
+    assert size.geometry_fit(table, 0.42, 15.0)["vth"] == pytest.approx(0.70 + 0.2 * math.log(30) / math.log(40))
+    # beyond the listed sizes the edge holds, in either order of the table
+    assert size.geometry_fit(table, 10.0, 40.0)["vth"] == pytest.approx(1.00)
+    assert size.geometry_fit(dict(reversed(list(table.items()))), 0.2, 20.0)["vth"] == pytest.approx(0.90)
+    assert size.geometry_fit(table, 1.0, 0.3)["vth"] == pytest.approx(0.70)
+
+
+def test_missing_corner_in_the_fits_names_it():
+    fits = {"mos": {"nmos": {"tt": {"50": {}}}}}
+    with pytest.raises(size.SizeError, match="no nmos fit at ss, 50 C"):
+        size.corner_fits(fits, "nmos", "ss", 50)
+    with pytest.raises(size.SizeError, match="temperatures: 50"):
+        size.corner_fits(fits, "nmos", "tt", 27)
+
+
+def lengths_study(monkeypatch, broken):
+    monkeypatch.setattr(size, "SWITCHED_LENGTHS", (4.0, 8.0, 20.0))
+    monkeypatch.setattr(size, "TRIALS", 6)
+    monkeypatch.setattr(size, "equation_sizes", lambda sizes, fits, target, length: {"length": length})
+    monkeypatch.setattr(size.block, "area", lambda sizes: 3000.0 + 10 * abs(sizes["length"] - 8.0))
+    monkeypatch.setattr(size, "violations", lambda sizes, fits, target: (broken(sizes["length"]), {}))
+
+
+def test_least_area_length_is_taken_and_the_same_twice(monkeypatch):
+    lengths_study(monkeypatch, lambda length: [("bod10 window", -0.1)])
+    first = size.choose_length({}, {}, {})
+    assert first[:2] == (8.0, 3000.0)
+    assert size.choose_length({}, {}, {})[:2] == first[:2]
+
+
+def test_a_broken_constraint_rules_out_the_least_area(monkeypatch):
+    lengths_study(monkeypatch, lambda length: [("slope at trip11", 0.01 if length == 8.0 else -0.01)])
+    assert size.choose_length({}, {}, {})[0] in (4.0, 20.0)
+
+
+def test_infeasible_target_names_the_binding_constraint(monkeypatch):
+    lengths_study(monkeypatch, lambda length: [("bod10 window", 0.02 + length / 1000), ("slope at trip10", -0.1)])
+    with pytest.raises(size.SizeError, match=r"binding: bod10 window by 24 mV .*length 4.0 um"):
+        size.choose_length({}, {}, {})
+
+
+def test_default_design_predicts_every_level(root):
+    import json
+    from padtripsizer import fit
+    sizes = json.loads((root / "designs/porbod/sizes.json").read_text())
+    found = size.predict(sizes, fit.load(root / "fits/porbod.json"), "tt", 50, 1.0)
+    for key in ("release", "bod00", "bod10", "bod11", "hold", "turn_on"):
+        assert found[key] is not None, key
+    assert found["release"] > found["bod00"] > found["bod10"] >= found["bod11"] > found["turn_on"]

@@ -17,6 +17,12 @@ make test
 
 `make signoff` runs `signoff run signoff/porbod.toml` on what `make` has built and keeps a copy of its figures in build/values.csv. signoff/pending lists every row, cell and fault of the specification that is not met or not built yet, with its reason and best figure. CI (.ci/run) runs the tests, the build and the whole sign-off, prints that list and prints the schematic table at the typical corner, which gates CI once no spec row is pending. `make schematic-table` runs the schematic table over every corner and sample, and `make crossings` runs the iq testbench at crossings of the specification's ranges and writes doc/crossings.md.
 
+## Sizing
+
+`padtripsizer size designs/porbod/target.toml` (`make size`) sizes porbod for the levels of its target. The detector follows equations 1.1 and 1.2 of the thesis. The trigger trips come from equations 1.3 to 1.5, taken over weak and strong inversion with the device fits in fits/porbod.json. optuna picks the length of the switched composites that gives the least drawn area, using the cost model of the layout, and scipy solves the widths for the target levels. ngspice then trims the POR input pair, the switched composites and the hold's pull-down on 2.3 V/ms ramps at the target's corner. The report, designs/porbod/size-report.md, gives the levels by the equations and by ngspice, the predicted and drawn area, and the predicted levels over every corner. A target whose constraints cannot be met ends with an error that names the binding constraint.
+
+`padtripsizer fit` (`make fit`) rewrites fits/porbod.json from ngspice sweeps of the kit's devices. `padtripsizer cases` writes the 20 targets of the accuracy study to tests/cases, and `padtripsizer check tests/cases` (`make check`) sizes each of them and compares the predicted levels with DC sweeps in ngspice. The cases testbench of the sign-off runs that check for the row sizing_accuracy.
+
 ## Folders
 
 | Folder | Contents |
