@@ -213,9 +213,10 @@ review did not run the extracted netlist or the mismatch rows.
      - The hold acts again on a falling supply and resets the latch at 2.0 to 2.26 V whatever the
        code: code 11 above 2.10 V in the cold, step10 and step11 near zero at sf.
      - critical
-     - Open. Masking the hold while the BOD trigger reports a healthy supply brings the steps back
-       but uncovers R3.
-     - rows bod11_*, step10_*, step11_* (signoff/pending); attempt 3 in doc/porbod-code11.rst.
+     - The hold's pull-down is trimmed in length so that code 11 lands on its target at tt, 50 C, which
+       lowers the hold in the cold. step10 and step11_slow are met in the present design; step11_fast
+       misses at 4 of 126 corners (doc/porbod-iterations.rst, attempts 3 and 4).
+     - rows bod11_*, step10_*, step11_* (signoff/pending).
    * - R3
      - With the hold masked, the code-11 trigger no longer asserts on the 23 V/ms fall at -40 C
        (delay11 about 122 us).
@@ -226,8 +227,9 @@ review did not run the extracted netlist or the mismatch rows.
      - BOD levels spread 0.6 to 0.8 V over the corners against a 0.4 V window. VSG of M1 enters the
        level one for one and R0/R1B (2.93) multiplies the offset between the trigger and M2.
      - critical
-     - Open. It needs a detector that compensates VSG of M1; this is the characterisation and
-       iteration of the next part.
+     - Narrowed by resizing the BOD trigger and the VL tap with the equations (attempt 4 of
+       doc/porbod-iterations.rst); bod00_slow and bod10_slow are met, the fast falls at fs and ff and
+       code 11 still miss. The rest needs a detector that compensates VSG of M1.
      - rows bod* (signoff/pending).
    * - R5
      - POR release up to 3.01 V at sf, 125 C, VREF 1.02 V.

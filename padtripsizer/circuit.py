@@ -131,7 +131,9 @@ def devices(sizes):
     out += inverter("XCI", "selbn", "selb", logic["gate"], "logic")
 
     # reset latch: set while both triggers report a healthy supply, reset on bod unless masked
-    out += nor2("XSO", "pob", "bob", "sb", logic["gate"], "logic")
+    # bob drives the pmos next to VDD: it turns healthy first, and on the pmos next to
+    # sb it would share the charge of the stack node onto sb while pob is still high
+    out += nor2("XSO", "bob", "pob", "sb", logic["gate"], "logic")
 
     # the set also needs VH up, so that nothing can set the latch while the
     # detector is still off; the weak pull-up keeps that gate's static current low

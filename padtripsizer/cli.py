@@ -7,9 +7,9 @@ COMMANDS = {
     "netlist": ("padtripsizer.netlist", "write the schematic, symbol and netlist"),
     "layout": ("padtripsizer.layout.block", "draw the block layout"),
     "rings": ("padtripsizer.layout.rings", "check the guard rings of a GDS"),
-    "check": ("padtripsizer.check", "check the sized design in ngspice"),
+    "check": ("padtripsizer.check", "size targets and compare their predicted levels with DC sweeps"),
     "fit": ("padtripsizer.fit", "fit the device figures"),
-    "cases": ("padtripsizer.cases", "run the test cases"),
+    "cases": ("padtripsizer.cases", "write the targets of the accuracy study"),
     "views": ("padtripsizer.views", "draw the views"),
     "datasheet": ("padtripsizer.datasheet", "write the datasheet"),
 }

@@ -24,8 +24,8 @@ DEVICES = {
     "detector": {"wpd": 2.0, "lpd": 0.5, "r_w": 0.35, "w1": 40.0, "l1": 0.5, "w2": 80.0, "l2": 2.0},
     "por": {"senses": "vh", "l1": 2.0, "l2": 2.0, "w3": 0.42, "l3": 20.0,
             "w4": 0.42, "l4": 1.0, "w5": 0.42, "l5": 1.0, "w6": 0.42, "l6": 20.0, "n6": 8},
-    "bod": {"w1": 0.75, "l1": 0.5, "w2": 0.75, "l2": 0.5, "w3": 0.42, "l3": 20.0,
-            "w5": 4.0, "l5": 0.5, "w6": 0.42, "l6": 20.0, "n6": 4, "n3": 3, "wsw": 1.0, "lsw": 0.5},
+    "bod": {"w1": 1.5, "l1": 1.0, "w2": 1.5, "l2": 1.0, "w3": 0.42, "l3": 20.0,
+            "w5": 4.0, "l5": 0.5, "w6": 0.42, "l6": 20.0, "n6": 8, "n3": 3, "wsw": 1.0, "lsw": 0.5},
     "logic": {"gate": {"wn": 0.42, "ln": 0.5, "wp": 0.84, "lp": 0.5},
               "output": {"wn": 2.0, "ln": 0.5, "wp": 4.0, "lp": 0.5},
               "blank": {"wp": 0.42, "lp": 0.5, "wn": 0.84, "ln": 20.0, "wc": 4.0, "lc": 4.0,
@@ -44,7 +44,7 @@ BRACKETS = {"por": (0.42, 4.0), "b": (0.42, 4.0), "c": (0.42, 16.0), "hold": (0.
 BASE_WIDTH = 0.84
 BASE_LENGTH = 20.0
 SWITCHED_LENGTH = 20.0
-VL_TAP = 0.5
+VL_TAP = 0.65
 TRIM_STEPS = 8
 
 FIELDS = {
@@ -111,6 +111,7 @@ TEMPS = (-40, 50, 125)
 VREF_ENDS = (0.98, 1.02)
 WINDOWS = {"por_release": (2.55, 2.95), "bod00": (2.20, 2.60), "bod10": (1.95, 2.35), "bod11": (1.70, 2.10)}
 MARGIN = 0.05
+ON_TARGET = 0.03
 SLOPE = 0.05
 TURN_ON = 0.1
 TURN_ON_CURRENT = 20e-9
@@ -307,6 +308,8 @@ def violations(sizes, fits, target):
             out.append((f"{key} window: no crossing", math.inf))
             continue
         out.append((f"{key} window", max(low + MARGIN - value, value - high + MARGIN)))
+        # a size held at the edge of its bracket leaves its level off the target
+        out.append((f"{key} on target", abs(value - levels[key]) - ON_TARGET))
         order = [found[key] for key in ("release", "bod00", "bod10", "bod11")]
     if None not in order:
         for (upper, lower), (a, b) in zip(zip(order, order[1:]), zip(("release", "bod00", "bod10"), ("bod00", "bod10", "bod11"))):
@@ -325,8 +328,9 @@ def violations(sizes, fits, target):
     return out, found
 
 
-def solve_width(sizes, setter, fits, target, key, bracket):
-    """The size that puts one predicted level on its target (scipy), or an edge of the bracket."""
+def solve_width(sizes, setter, fits, target, key, bracket, steps=10):
+    """The size that puts one predicted level on its target (scipy), or the listed size nearest to it
+    when the bracket holds no crossing. A size at which the equations find no level is passed over."""
     corner = target["corner"]
     goal = target["levels"][key]
     name = "release" if key == "por_release" else key
@@ -334,14 +338,19 @@ def solve_width(sizes, setter, fits, target, key, bracket):
     def miss(log_width):
         setter(sizes, round(math.exp(log_width), 3))
         value = Model(sizes, fits, corner["process"], corner["temp"], corner["vref"]).get(name)
-        return (value if value is not None else 0.0) - goal
+        return None if value is None else value - goal
 
     low, high = math.log(bracket[0]), math.log(bracket[1])
-    a, b = miss(low), miss(high)
-    if a * b > 0:
-        width = bracket[0] if abs(a) < abs(b) else bracket[1]
-    else:
-        width = math.exp(brentq(miss, low, high, xtol=1e-3))
+    grid = [low + (high - low) * k / steps for k in range(steps + 1)]
+    found = [(x, miss(x)) for x in grid]
+    found = [(x, value) for x, value in found if value is not None]
+    if not found:
+        raise SizeError(f"{key}: the equations find no level over {bracket[0]} to {bracket[1]} um")
+    width = math.exp(min(found, key=lambda item: abs(item[1]))[0])
+    for (x0, m0), (x1, m1) in zip(found, found[1:]):
+        if m0 * m1 <= 0:
+            width = math.exp(brentq(lambda x: miss(x) or 0.0, x0, x1, xtol=1e-3))
+            break
     setter(sizes, round(width, 2))
     return round(width, 2)
 

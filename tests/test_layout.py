@@ -95,14 +95,14 @@ def test_ports_are_labelled_on_met1_in_the_top_cell(sizes, tmp_path):
         assert not metal.interacting(db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))).is_empty(), name
 
 
-# listed miss, see tests/misses.md; the sizes of revision eb55908 show it, the present ones do not
-@pytest.mark.xfail(strict=True, reason="the capacitor's tab moves a met2 crossing, so a 5 um plate draws 0.36 um wider than a 40 um one")
+# listed miss, see tests/misses.md
+@pytest.mark.xfail(strict=True, reason="the capacitor's tab moves a met2 crossing, so a larger plate can draw a smaller block")
 def test_area_never_shrinks_with_a_larger_capacitor(root):
     sizes = json.loads((root / "tests/cases/layout/sizes-issue8.json").read_text())
-    small = scaled(sizes, lambda key, value: 5.0 if key.startswith("ct") else value)
-    large = scaled(sizes, lambda key, value: 40.0 if key.startswith("ct") else value)
-    assert block.area(large) >= 40.28 * 40.28
-    assert block.area(small) <= block.area(large)
+    areas = [block.area(scaled(sizes, lambda key, value: float(plate) if key.startswith("ct") else value))
+             for plate in (5, 10, 15, 20, 22, 25, 30, 35, 40)]
+    assert areas[-1] >= 40.28 * 40.28
+    assert areas == sorted(areas)
 
 
 @pytest.mark.parametrize("key, good, bad", [("w", 0.42, 0.415), ("l", 0.5, 0.495)])

@@ -50,12 +50,12 @@ cload rst_n 0 1p
 bmargin margin 0 v = v(rst_n) - v(vdd) / 2
 bratio ratio 0 v = v(rst_n) / max(v(vdd), 0.1)
 
-* integration as in the ramp testbench, for the same latch hazards
+* integration and step as in the ramp testbench, for the same latch hazards
 .option method=gear reltol=1e-4 trtol=1
 
 .control
 set noaskquit
-tran 0.1u $&first_end 0 0.5u
+tran 0.1u $&first_end 0 0.2u
 
 * power-down current over the last 100 us of the first pulse. The window ends 1 us
 * before PD falls, so that the wake-up current stays out of it
@@ -79,7 +79,7 @@ end
 
 alterparam phase = 2
 reset
-tran 0.1u $&second_end 0 0.5u
+tran 0.1u $&second_end 0 0.2u
 
 * segments: power-up with PD high, collapse and wake-up, brown-out to the end
 meas tran top max v(vdd)

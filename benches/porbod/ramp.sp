@@ -35,12 +35,14 @@ bmargin margin 0 v = v(rst_n) - v(half)
 * trapezoidal integration rings on the latch nodes near 1 V and fakes a release
 * for one step, and a long step can flip the latch while a trigger output creeps
 * or while the other trigger switches. Gear with a tighter reltol and truncation
-* tolerance removes both; reruns at a 0.1 us step give the same levels
+* tolerance removes both, and the step is held to 0.2 us, because at 0.5 us the
+* latch still flipped on a fast release and at a shallow-dip assert; reruns at a
+* 0.1 us step give the same levels
 .option method=gear reltol=1e-4 trtol=1
 
 .control
 set noaskquit
-tran 0.1u 5390u 0 0.5u
+tran 0.1u 5390u 0 0.2u
 
 * cycle starts: each fall of VDD through 3.0 V; the last cycle ends with the run
 meas tran t_up when v(vdd)=0.9 rise=1
@@ -165,7 +167,7 @@ let dip = bod00_slow - 0.02
 alterparam phase = 2
 alterparam dip = $&dip
 reset
-tran 0.1u 1500u 0 0.5u
+tran 0.1u 1500u 0 0.2u
 meas tran t_u2 when v(vdd)=0.9 rise=1
 * the dip starts falling at a fixed time, so a dip that stays above 3.0 V still
 * has its start

@@ -1,0 +1,21 @@
+# written by padtripsizer cases --seed 1 --count 20
+[corner]
+process = "tt"
+temp = 50
+vref = 1.0
+vdd = 3.3
+
+[levels]
+por_release = 2.83
+bod00 = 2.38
+bod10 = 2.10
+bod11 = 1.97
+
+[budget]
+detector_ua = 4.1
+headroom = 0.1
+
+[timing]
+ct_w = 22.0
+ct_l = 22.0
+ramp_v_per_ms = 2.3
