@@ -27,7 +27,7 @@ the project's own commands; rows are those of signoff/porbod.toml and its includ
        VREF 1.02 V.
      - critical
      - M1 has its own n-well tied to vs and is 40 um by 0.5 um, so that the trip falls at tens of
-       nanoamps. The analysis and attempts 1 and 2 are in doc/porbod-code11.rst. Open: at the cold
+       nanoamps. The analysis and attempts 1 and 2 are in "Code 11 at the slow-PMOS cold corner". Open: at the cold
        corners the power-up hold, not M1, now sets code 11.
      - rows bod11_* and step11_* at every corner; ``make crossings`` is a later part.
    * - 3
@@ -102,11 +102,12 @@ Cases from the second review
      - A brief supply loss from the released state with PD high can bring the latch back released,
        and PD then masks both triggers.
      - high
-     - Open. The set of the latch needs VH, and the power-up hold resets the latch while VH is low, but
-       both are masked by blk during PD, so nothing resets it when VDD collapses with PD high. In
-       ``signoff run signoff/porbod.toml`` at revision d80c055 a 20 us collapse to 0.6 V with PD high
-       leaves RST_N released at every corner.
-     - the second por_pd of the pd testbench (signoff/pending).
+     - Fixed by the collapse circuit (XCS, XCP, XCC, XCR, XCQ and the NAND XCG). While PD is honoured,
+       cm keeps the supply, and a fall of VDD by a PMOS threshold under it resets the latch through a
+       regenerative dump of cm onto the gate of XCQ. At revision d80c055 a 20 us collapse to 0.6 V with PD
+       high left RST_N released at every corner. In the whole run of attempt 6 every corner resets and
+       releases again; the points of por_pd that miss are release levels, as in por_fast and por_slow.
+     - the second por_pd of the pd testbench; "porbod over the corners", section on the collapse.
    * - 6.2
      - Waking from power-down at a supply between the falling and rising trip of code 11 asserts
        RST_N, because VL restarts below the rising trip.
@@ -171,7 +172,7 @@ unless marked schematic.
        3.3 V. Listed in signoff/pending.
      - rows por_slow, bod00_slow; signoff/pending.
    * - 8.4
-     - doc/porbod-code11.rst left out the length of M1.
+     - "Code 11 at the slow-PMOS cold corner" left out the length of M1.
      - M1 is 40 by 0.5 um. The analysis gives VSG over width, length and current from ``make
        m1-turnon``, and attempt 2 is recorded.
      - Code 11 at sf, -40 C, VREF 1.02 V: 2.252 V before and 2.250 V after, now set by the hold; the
@@ -215,20 +216,20 @@ review did not run the extracted netlist or the mismatch rows.
      - critical
      - The hold's pull-down is trimmed in length so that code 11 lands on its target at tt, 50 C, which
        lowers the hold in the cold. step10 and step11_slow are met in the present design; step11_fast
-       misses at 4 of 126 corners (doc/porbod-iterations.rst, attempts 3 and 4).
+       misses at 4 of 126 corners ("porbod over the corners", attempts 3 and 4).
      - rows bod11_*, step10_*, step11_* (signoff/pending).
    * - R3
      - With the hold masked, the code-11 trigger no longer asserts on the 23 V/ms fall at -40 C
        (delay11 about 122 us).
      - high
      - Open. VH decays only through R1 and M2 once M1 is off.
-     - doc/porbod-code11.rst.
+     - "Code 11 at the slow-PMOS cold corner".
    * - R4
      - BOD levels spread 0.6 to 0.8 V over the corners against a 0.4 V window. VSG of M1 enters the
        level one for one and R0/R1B (2.93) multiplies the offset between the trigger and M2.
      - critical
      - Narrowed by resizing the BOD trigger and the VL tap with the equations (attempt 4 of
-       doc/porbod-iterations.rst); bod00_slow and bod10_slow are met, the fast falls at fs and ff and
+       "porbod over the corners"); bod00_slow and bod10_slow are met, the fast falls at fs and ff and
        code 11 still miss. The rest needs a detector that compensates VSG of M1.
      - rows bod* (signoff/pending).
    * - R5

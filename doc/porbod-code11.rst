@@ -135,7 +135,7 @@ The planted fault on code 11
 The fault code11_pullup_halved draws both devices of the base composite at half their width and must
 push bod11_slow_tt out of 1.70 to 2.10 V. With the hold setting code 11 at tt, 50 C the level does not
 move (2.014 V faulted against 2.013 V sound, the whole run at d80c055). With the hold moved out of code 11, as in the schematic
-trial above (run folder /work/runs/lead/exp/e5), the trigger sets the level and the fault moves it from
+trial above (trial e5 of the code-11 study), the trigger sets the level and the fault moves it from
 1.901 to 1.786 V at tt, 50 C on the slow fall, from 1.836 to 1.835 V at -40 C (where the hold takes over
 again) and from 1.859 to 1.723 V at 125 C. A shift of 115 mV does not leave a window that is 200 mV wide
 on either side of the target.
@@ -149,3 +149,9 @@ PMOS threshold between corners changes the weak-inversion current by about a dec
 fault does. A trigger in which halving the base composite moves code 11 by more than 200 mV would
 therefore spread code 11 over the corners by well over the 400 mV of its window, so the fault is not caught
 by this design, and the row stays in signoff/pending.
+
+In attempt 5 (porbod over the corners, section Attempts) the trigger set code 11 at tt, 50 C, and the fault again did
+not leave the window. Since attempt 6 the base composite is 0.6 um wide, so that its trip lies under the
+hold over the corners (the reason is given there). Halved, that is 0.3 um, under the least width of
+the 5 V devices (0.42 um). The patched copy then does not build, because the layout refuses the device,
+and a build that fails is no catch, so the fault stays open in signoff/pending for a second reason.

@@ -46,16 +46,41 @@ Attempts
 4. The BOD input pair 1.5 by 1 um (was 0.75 by 0.5 um), VL at 0.65 of R1 from VM (was the midpoint),
    the BOD feedback stack P6 of eight devices (was four), the switched composites 4 um long, and the set
    NOR of the latch with bob on the PMOS next to VDD. The hold is trimmed as in attempt 3. The
-   testbenches hold the step to 0.2 us (was 0.5 us). This is the present design, and its whole run was
-   made on the tree of the commit that brought it in.
+   testbenches hold the step to 0.2 us (was 0.5 us). Its whole run was made on the tree of the commit
+   that brought it in.
+5. The sizer holds the supply current at 3.6 V, which attempt 4 missed (iq00). To meet it the detector
+   runs at 4.0 uA (was 4.6 uA), the POR pull-up XPP4 is 2 um long (was 1 um) and the POR input pair
+   2.5 um (was 2 um). The collapse circuit of the section below is added. The whole run was made on
+   the work tree and not committed.
+6. As attempt 5 with the detector at 4.2 uA, XPP4 1.5 um long, the POR N3 a stack of two and the
+   base composite 0.6 um wide (was 0.84 um). This is the present design, and its whole run was made
+   on the tree of the commit that brought it in.
 
 Attempt 4 was found with the equations. With the fitted devices, ``padtripsizer size`` predicts the levels
 at 60 corners in about 25 s, so one size at a time was varied around attempt 3 (VL tap, input pair, base
 composite, M1, M2, P5, P6 stack, resistor scale, switched length) and then the best of them were
-combined, counting the predicted levels outside their windows over the 60 corners (run folder
-/work/runs/lead/explore). Attempt 3 had 37 of 240 outside by the equations and attempt 4 has 16. A
+combined, counting the predicted levels outside their windows over the 60 corners (the equation sweep
+of attempt 4). Attempt 3 had 37 of 240 outside by the equations and attempt 4 has 16. A
 ramp of the schematic at 30 corners gave 50 values outside or steps under 50 mV for attempt 3 and 13
 for attempt 4 before the whole run.
+
+Attempt 5 met iq00 (13.28 uA at most) but lost two relations that attempt 4 held by chance. With less
+detector current the BOD trigger's own code-11 trip rose above the hold at tt, so the trim of the
+hold ran to its shortest length and the trigger set code 11. On the 23 V/ms fall the base composite
+alone then drives bob, which carries the gates of the eight P6 devices, and code 11 asserted down to
+1.340 V (sf_rh_ch, -40 C). The weaker POR pull-up lowered the POR falling trip under the code-00 level
+at fs, -40 C, so the shallow dip no longer took the POR trigger down, and the recovery released at the
+BOD rising trip (2.401 V). The equations show both. Over the 60 corners the lowest POR falling trip
+less code 00 is -0.071 V for attempt 5 and +0.019 V for attempt 4, and the hold lies above the
+trigger's code-11 trip at 12 corners for attempt 5 and at 59 for attempt 4. Attempt 6 was picked from
+eleven variants by these two figures and the current (+0.017 V, 60 corners, 14.57 uA predicted).
+
+Two ways to speed up the code-11 assert of the trigger were tried on the schematic at eight corners with
+the sizes of attempt 5: P6 driven from bobh, and P6 as seven devices on VSS with only a short switch
+next to VSS on bob. Both lifted code 11 on the fast fall by 40 to 70 mV, and in both code 10 no longer
+asserted on the slow fall at fs, -40 C (down to 1.85 V), as in the trial e5 of the code-11 study. The
+gates of the whole P6 stack on bob make the trigger regenerate at the trip, and that is what asserts
+code 10 at that corner. Neither went into the design.
 
 The set NOR was reordered because its stack node held VDD from the last time pob was low, and when bob
 turned healthy first that charge lifted sb while pob still reported a low supply. At a 0.5 us step this
@@ -73,49 +98,69 @@ reordered NOR neither does.
      - Attempt 2
      - Attempt 3
      - Attempt 4
+     - Attempt 5
+     - Attempt 6
    * - por_fast
      - 3.034 V, sf_rh_ch 125 C 1.02 (54)
      - 3.035 V, sf_rh_ch 125 C 1.02 (56)
      - 3.036 V, sf_rh_ch 125 C 1.02 (56)
      - 3.040 V, sf_rh_ch 125 C 1.02 (56)
+     - 3.033 V, sf_rh_ch -40 C 1.02 (54)
+     - 3.130 V, sf_rh_ch 125 C 1.02 (90)
    * - por_slow
      - 3.300 V, ff_rl_cl -40 C 0.98 (20)
      - 2.991 V, sf_rh_ch 125 C 1.02 (14)
      - 2.471 V, tt_rl_cl 50 C 0.98 (16)
      - 2.992 V, sf_rh_ch 125 C 1.02 (14)
+     - 2.401 V, fs_rl_cl 50 C 0.98 (41)
+     - 3.068 V, sf_rh_ch 125 C 1.02 (51)
    * - bod00_fast
      - 1.932 V, ff_rl_ch -40 C 0.98 (49)
      - 2.032 V, ff_rl_ch -40 C 0.98 (45)
      - 2.030 V, ff_rl_ch -40 C 0.98 (43)
      - 2.152 V, fs_rl_ch -40 C 0.98 (8)
+     - 2.148 V, fs_rl_ch -40 C 0.98 (9)
+     - 2.131 V, fs_rl_ch -40 C 0.98 (8)
    * - bod00_slow
      - 2.765 V, ss_rh_cl 125 C 1.02 (52)
      - 2.704 V, ss_rh_cl 125 C 1.02 (47)
      - 2.704 V, ss_rh_cl 125 C 1.02 (46)
+     - met
+     - met
      - met
    * - bod10_fast
      - 1.679 V, fs_rl_ch -40 C 0.98 (23)
      - 1.641 V, fs_rl_ch -40 C 0.98 (22)
      - 1.689 V, fs_rl_ch -40 C 0.98 (34)
      - 1.671 V, fs_rl_ch -40 C 0.98 (17)
+     - 1.615 V, fs_rl_ch -40 C 0.98 (21)
+     - 1.609 V, fs_rl_ch -40 C 0.98 (21)
    * - bod10_slow
      - 1.853 V, ff_rl_ch 125 C 0.98 (26)
      - 1.855 V, ff_rl_ch 125 C 0.98 (22)
      - 1.855 V, ff_rl_ch 125 C 0.98 (28)
      - met
+     - 1.887 V, fs_rl_cl -40 C 0.98 (2)
+     - 1.863 V, fs_rl_ch -40 C 0.98 (2)
    * - bod11_fast
      - 2.211 V, sf_rh_cl -40 C 1.02 (17)
      - 2.208 V, sf_rh_cl -40 C 1.02 (19)
      - 1.625 V, fs_rl_ch 125 C 0.98 (10)
      - 1.624 V, fs_rl_ch 125 C 0.98 (13)
+     - 1.340 V, sf_rh_ch -40 C 0.98 (80)
+     - 1.592 V, fs_rl_ch 125 C 0.98 (28)
    * - bod11_slow
      - 2.251 V, sf_rh_cl -40 C 1.02 (29)
      - 2.251 V, sf_rh_cl -40 C 1.02 (29)
      - 2.127 V, ss_rh_cl -40 C 1.02 (12)
      - 2.126 V, ss_rh_cl -40 C 1.02 (16)
+     - 1.636 V, fs_rl_ch 125 C 0.98 (11)
+     - 1.672 V, ff_rl_cl 125 C 0.98 (16)
    * - step10_fast
      - 0.001 V, sf_rl_cl -40 C 1.02 (10)
      - -0.000 V, sf_rl_cl -40 C 0.98 (8)
+     - met
+     - met
      - met
      - met
    * - step10_slow
@@ -123,49 +168,90 @@ reordered NOR neither does.
      - -0.000 V, sf_rl_cl -40 C 0.98 (8)
      - met
      - met
+     - met
+     - met
    * - step11_fast
      - -0.008 V, fs_rl_cl -40 C 0.98 (54)
      - -0.002 V, ff_rl_ch 50 C 0.98 (52)
      - -0.001 V, sf_rh_cl -40 C 1.02 (25)
      - -0.005 V, fs_rl_ch -40 C 0.98 (4)
+     - -0.052 V, fs_rh_ch -40 C 0.98 (4)
+     - -0.024 V, fs_rh_ch -40 C 0.98 (4)
    * - step11_slow
      - -0.000 V, ff_rh_ch -40 C 1.02 (51)
      - -0.001 V, ff_rl_ch -40 C 0.98 (48)
      - -0.000 V, ff_rl_cl -40 C 0.98 (12)
      - met
+     - met
+     - 0.013 V, fs_rl_ch -40 C 0.98 (2)
    * - iq00
      - met
      - met
      - met
      - 15.595 uA, ff_rl_cl 125 C 1.02 (4)
+     - met
+     - met
+   * - delay10
+     - met
+     - met
+     - met
+     - met
+     - 131.590 us, fs_rh_cl -40 C 0.98 (4)
+     - 131.283 us, fs_rh_cl -40 C 0.98 (4)
+   * - delay11
+     - met
+     - met
+     - met
+     - met
+     - 123.614 us, ss_rh_ch -40 C 0.98 (27)
+     - 121.449 us, fs_rh_ch -40 C 0.98 (4)
    * - pd_hold
      - -0.000 V/V, ss_rl_ch -40 C 1.02 (47)
      - -0.000 V/V, sf_rh_cl 50 C 1.02 (37)
      - -0.000 V/V, ss_rh_ch 125 C 1.02 (14)
      - met
+     - -0.000 V/V, sf_rh_cl 50 C 0.98 (1)
+     - -0.000 V/V, tt_rl_cl -40 C 0.98 (5)
    * - por_pd
      - 3.300 V, tt_rl_cl 50 C 1.02 (134)
      - 3.300 V, tt_rl_cl 50 C 1.02 (135)
      - 3.300 V, tt_rl_cl 50 C 1.02 (134)
      - 3.300 V, tt_rl_cl 50 C 1.02 (134)
+     - 3.033 V, sf_rh_ch -40 C 1.02 (30)
+     - 3.130 V, sf_rh_ch 125 C 1.02 (55)
    * - por_fast_mc
      - 2.974 V, tt 125 C sample 23 (8)
      - met
      - met
      - 2.970 V, tt 125 C sample 9 (8)
+     - met
+     - 3.088 V, tt 125 C sample 9 (19)
    * - por_slow_mc
      - 2.534 V, tt 125 C sample 20 (1)
      - 2.344 V, tt 125 C sample 8 (1)
      - 2.501 V, tt 125 C sample 29 (2)
      - 2.522 V, tt -40 C sample 10 (1)
+     - 2.467 V, tt -40 C sample 16 (14)
+     - 3.030 V, tt 125 C sample 9 (7)
    * - bod10_fast_mc
      - met
      - met
      - 1.917 V, tt -40 C sample 28 (2)
      - met
+     - met
+     - met
+   * - bod11_fast_mc
+     - met
+     - met
+     - met
+     - met
+     - 1.574 V, tt -40 C sample 4 (81)
+     - 1.688 V, tt 125 C sample 30 (2)
    * - bod11_slow_mc
      - 2.142 V, tt -40 C sample 6 (24)
      - 2.135 V, tt -40 C sample 3 (26)
+     - met
+     - met
      - met
      - met
    * - step11_fast_mc
@@ -173,24 +259,76 @@ reordered NOR neither does.
      - -0.001 V, tt -40 C sample 11 (20)
      - -0.001 V, tt -40 C sample 28 (6)
      - met
+     - met
+     - met
    * - step11_slow_mc
      - -0.000 V, tt -40 C sample 30 (17)
      - -0.000 V, tt -40 C sample 19 (11)
      - met
+     - met
+     - met
+     - met
+   * - delay11_mc
+     - met
+     - met
+     - met
+     - met
+     - 121.882 us, tt -40 C sample 25 (20)
      - met
    * - sizing_accuracy
      - not built
      - not built
      - not built
      - 7 cases, tt (1)
+     - 3 cases, tt (1)
+     - 2 cases, tt (1)
 
-Attempt 4 is kept. It meets bod00_slow, bod10_slow, step11_slow, pd_hold and all BOD mismatch rows,
-and every BOD row has fewer values outside than in attempt 3. It misses iq00 at the four ff, 125 C
-corners (15.60 uA against 15 uA), which the earlier attempts met: composite C at 4 um conducts about
-1 uA more at 3.6 V than at 6 um, and the sizer's area search does not yet hold the supply current.
+Attempt 6 is kept. It is the first attempt that meets the supply current (iq00 at 14.26 uA at most,
+ff_rl_cl, 125 C) and brings every collapse with PD high back to a release. Against attempt 4 it loses
+ground on the POR release, which now spreads from 2.523 V (fs, -40 C) to 3.130 V (sf, 125 C), on the
+fast falls at fs and ff, on code 10 at fs, -40 C, VREF 0.98 V (bod10_slow, step11_slow, delay10 and
+delay11 at two to four corners each) and on pd_hold at five cold corners, where the code-11 pulse at
+2.15 V lies under the hold's own level. sizing_accuracy falls to two cases, because most targets of the
+study ask for a detector current that the budget no longer allows.
 
 The BOD rows that are still open miss on the 23 V/ms fall at the fast-NMOS corners (fs and ff) and on code
 11 at the corners where the hold sets the level (ss and sf, -40 C) or where the trigger sits lowest (fs
-and ff, 125 C). The POR release misses at sf and ss, 125 C, where it follows VSG of M1. por_pd misses
-for another reason: its failing case is a collapse to 0.6 V with PD high (second review, case 6.1),
-which the latch survives because nothing that is active in power-down resets it.
+and ff, 125 C). The POR release misses at sf and ss, 125 C, where it follows VSG of M1, and por_pd now
+misses only where the release itself does.
+
+Collapse with PD high
+---------------------
+
+While PD is honoured the detector is off, VH is low and blk masks the hold and the BOD reset. A latch of
+these devices keeps its state well under 0.6 V, so before attempt 5 it came back released from a
+collapse with PD high (second review, case 6.1), and por_pd missed at 134 of 378 points. The collapse
+has to be sensed without the detector and without static current, because the power-down current is
+limited to 200 nA.
+
+The collapse circuit keeps the supply on a capacitor. XCS ties cm to VDD whenever PD is not honoured
+and opens when it is, so cm keeps the supply of that moment. The wells of XCS and XCP sit on cm, so that
+no junction can discharge cm into a falling VDD. Once VDD falls a PMOS threshold under cm, XCP feeds
+cr, the diode-connected XCR turns that current into a gate voltage, and XCQ pulls q low.
+
+1. XCP with its gate on VDD and XCQ mirrored from XCR, tried on the schematic with the sizes of
+   attempt 4 (pd testbench). With a pull-down of cr on VDD in place of XCR the latch was reset at three
+   corners of six, all cold; with XCR it was reset at seven of eight and came back released at
+   fs_rh_ch, 125 C. cm follows the falling VDD about 0.2 V above it at 125 C, so XCP carries only the
+   charge that leaves cm, C dV/dt, about 1 nA on the 23 V/ms fall. XCQ mirrors that to some 0.2 uA,
+   which does not overcome the latch's pull-up, and a capacitor for ten times the current does not fit
+   under the area limit.
+2. The gate of XCP driven by a NAND of cr and pde (XCG). Once cr passes the NAND's threshold, which
+   falls with VDD, the NAND pulls the gate of XCP to VSS, XCP dumps cm onto cr, and XCQ resets the
+   latch. The reset clears pde, so XCS ties cm to VDD again and the NAND lets go. With XCS 4 um and the
+   NAND 2 um long, the pd testbench on the schematic released after the collapse at every one of the
+   30 corners tried (2.585 to 3.016 V). pd_hold was 1.000 at every corner but sf_rh_cl, -40 C, VREF
+   1.02 V, where the same sizes without the circuit miss the same pulse. Drawn, that
+   layout came to 3957 um2, so XCS is 1 um and the NAND 0.5 um long (3819 um2 with the sizes of attempt
+   5), and the eight corners tried again all reset. The ramp testbench gives the same figures with and
+   without the circuit at tt 50 C, ff_rl_ch 125 C and sf_rh_cl -40 C. This is the circuit of attempts
+   5 and 6.
+
+In the whole run of attempt 6 every por_pd point has a release after the collapse. The 55 points
+outside lie where por_fast and por_slow miss too (47 above 2.95 V at sf and ss, 125 C, and 8 down to
+2.523 V at fs, -40 C). The power-down current is 101.6 nA at most (sf_rl_cl, 125 C, 3.6 V), against
+15.1 nA in attempt 4, because XCQ mirrors the leakage of XCP at 125 C.

@@ -27,6 +27,7 @@ bod11 = {bod11:.2f}
 [budget]
 detector_ua = {detector_ua:.1f}
 headroom = 0.1
+supply_ua = 15.0
 
 [timing]
 ct_w = 22.0

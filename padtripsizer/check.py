@@ -1,6 +1,5 @@
 import argparse
 import os
-import re
 import subprocess
 import sys
 import time
@@ -25,7 +24,6 @@ TRIGGERS = ("pob", "bob")
 STATE_NODES = LATCH + TRIGGERS
 PIN_REFRESH = 25
 LOGIC_FLOOR = 1.0
-GMIN_NOTE = re.compile(r"^warning: dynamic gmin stepping failed$", re.IGNORECASE)
 
 
 class CheckError(RuntimeError):
@@ -161,23 +159,11 @@ def crossing(supplies, outputs, rising, floor=0.0):
     return None
 
 
-def only_gmin_notes(text):
-    problems = spice.errors(text)
-    return bool(problems) and all(GMIN_NOTE.search(line) for line in problems)
-
-
 def simulate(sizes, target, folder, levels=LEVELS):
     """Levels in volts of VDD from the DC sweeps, None where RST_N never crosses."""
-    log = Path(folder) / "sweep.log"
-    try:
-        spice.run(sweep_deck(sizes, target, levels), folder, name="sweep")
-    except spice.SimulationError:
-        # a dynamic gmin stepping that fails before true gmin or source stepping converges is
-        # only a note; an op that finds no point at all prints an error of its own, and a
-        # point that ngspice gave up on is missing from the sweep that read_sweeps counts
-        if not log.is_file() or not only_gmin_notes(log.read_text()):
-            raise
-    sweeps = read_sweeps(log.read_text(), levels)
+    # a point that ngspice gave up on is missing from the sweep that read_sweeps counts
+    spice.run(sweep_deck(sizes, target, levels), folder, name="sweep", gmin_may_fail=True)
+    sweeps = read_sweeps((Path(folder) / "sweep.log").read_text(), levels)
 
     # the release is RST_N going high on the way up, every assert RST_N going low on the way down
     return {level: crossing(*sweeps[level], rising=SWEEPS[level][1], floor=LOGIC_FLOOR) for level in levels}
@@ -373,7 +359,9 @@ def main(argv=None):
         if row["status"] == "error" and row.get("path"):
             print(f"padtripsizer check: {row['case']}: {row['reason']}", file=sys.stderr)
 
-    command = "padtripsizer check " + " ".join(argv if argv is not None else sys.argv[1:])
+    # the run and netlist folders are left out of the command, because the tables are committed
+    # and those folders are machine paths in a sign-off run
+    command = "padtripsizer check " + " ".join(args.paths)
     written_at = revision()
     text = report(rows, command, time.monotonic() - started, written_at)
     (out / "check.md").write_text(text)

@@ -158,6 +158,20 @@ def devices(sizes):
             _mos("nmos", "XHM", "hold", "blk", "VSS", hold["wn"], hold["ln"], "logic"),
             _mos("nmos", "XHQ", "q", "hold", "VSS", hold["wq"], hold["lq"], "logic")]
 
+    # collapse in power-down: the detector is off, so cm keeps VDD from the moment PD was
+    # honoured. Once VDD falls a PMOS threshold under it, XCP feeds cr, and the NAND pulls the
+    # gate of XCP low, which dumps cm onto cr and resets the latch through XCQ. The reset
+    # clears pde, so XCS ties cm to VDD again and the NAND lets go. The wells of XCS and XCP
+    # sit on cm, so that no junction discharges cm into the falling VDD
+    collapse = logic["collapse"]
+    out += [_mos("pmos", "XCS", "cm", "pde", "VDD", collapse["ws"], collapse["ls"], "logic", b="cm", well="own"),
+            _mos("pmos", "XCP", "cr", "cg", "cm", collapse["wp"], collapse["lp"], "logic", b="cm", well="own"),
+            _mos("nmos", "XCC", "VSS", "cm", "VSS", collapse["wc"], collapse["lc"], "logic"),
+            _mos("nmos", "XCR", "cr", "cr", "VSS", collapse["wr"], collapse["lr"], "logic"),
+            _mos("nmos", "XCQ", "q", "cr", "VSS", collapse["wq"], collapse["lq"], "logic")]
+    feedback = {"wp": collapse["wg"], "lp": collapse["lg"], "wn": collapse["wg"], "ln": collapse["lg"]}
+    out += nand2("XCG", "cr", "pde", "cg", feedback, "logic")
+
     # power-down, honoured only while released
     out += nand2("XPN", "PD", "q", "pdeb", logic["gate"], "logic")
     out += inverter("XPI", "pdeb", "pde", logic["gate"], "logic")

@@ -173,3 +173,25 @@ def trigger_trip(vdd, ut, devices, rising):
     if balance(0.0) > 0 or balance(vdd) < 0:
         raise EquationError(f"the trigger does not switch between 0 and {vdd:.2f} V")
     return brentq(balance, 0.0, vdd, xtol=1e-6)
+
+
+def trigger_supply_current(vdd, vin, ut, devices):
+    """Static supply current of a trigger with its input high and its output low. The pull-ups
+    feed the p-side node, which p5 drains into the output and p6 (gate at the output, so on)
+    drains to VSS; the n-side draws nothing, because n3 is off. devices is as for trigger_trip,
+    a pmos takes its voltages measured down from VDD, and the output is taken at VSS."""
+    p5, p6, pullups = devices["p5"], devices["p6"], devices["pullups"]
+    gate = vdd - vin
+
+    def kcl(node):
+        return (sum(ekv_current(fit, ratio, ut, gate, 0.0, node) for fit, ratio in pullups)
+                - ekv_current(*p5, ut, gate, node, vdd) - ekv_current(*p6, ut, vdd, node, vdd))
+
+    node = vdd if kcl(vdd) <= 0 else brentq(kcl, 0.0, vdd, xtol=1e-9)
+
+    # the fits come from diode-connected sweeps and read a pull-up in deep triode at up to twice
+    # the kit's current, so the pull-ups and p5, which share the gate, are taken as one
+    # composite in saturation, and the node only sets the share of p6
+    share = p5[1] / (sum(ratio for _, ratio in pullups) + p5[1])
+    path = sum(ekv_current(fit, ratio * share, ut, gate, 0.0, vdd) for fit, ratio in pullups)
+    return path + ekv_current(*p6, ut, vdd, node, vdd)

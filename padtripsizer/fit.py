@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from . import kit, spice
+from . import equations, kit, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 OUT = Path("fits/porbod.json")
@@ -32,7 +32,6 @@ GEOMETRIES = {
                if (width, length) != (0.42, 20.0))),
 }
 
-PHI = 0.8
 BODY_BIAS = 1.0
 SWEEP = (0.1, 2.5, 0.01)
 BOLTZMANN = 8.617333262e-5
@@ -109,6 +108,9 @@ def geometry_key(w, l):
     return f"{w:g}x{l:g}"
 
 
+# the same model as equations.ekv_current in saturation, kept here over arrays in the log domain and with
+# k/q to ten digits, because the sizer's copy moves a dozen committed fits in their fifth digit (test_fit
+# holds the two together)
 def thermal_voltage(temp):
     return BOLTZMANN * (temp + 273.15)
 
@@ -128,7 +130,7 @@ def _log_ekv(k_prime, vth, n, ratio, vgs, ut, theta=0.0):
 def ekv_current(fit, w, l, vgs, vsb=0.0, temp=50):
     """Saturation current in A of one fitted device, Vgs and Vsb as magnitudes for either kind."""
     vsb = np.asarray(vsb, dtype=float)
-    vth = fit["vth"] + fit["gamma"] * (np.sqrt(PHI + vsb) - math.sqrt(PHI))
+    vth = fit["vth"] + fit["gamma"] * (np.sqrt(equations.PHI + vsb) - math.sqrt(equations.PHI))
     current = np.exp(_log_ekv(fit["k_prime"], vth, fit["n"], w / l, np.asarray(vgs, dtype=float),
                               thermal_voltage(temp), fit.get("theta", 0.0)))
     return float(current) if current.ndim == 0 else current
@@ -342,7 +344,7 @@ def fit_mos(vgs, current, body_current, w, l, temp, label):
     shifted = _solve(body_residual, [vth + 0.2], np.ones_like(volts), [0.1], *limits, label)
     for _ in range(3):
         shifted = _solve(body_residual, shifted, _weights(np.exp(logs) / i_spec), [0.1], *limits, label)
-    gamma = (shifted[0] - vth) / (math.sqrt(PHI + BODY_BIAS) - math.sqrt(PHI))
+    gamma = (shifted[0] - vth) / (math.sqrt(equations.PHI + BODY_BIAS) - math.sqrt(equations.PHI))
     weak, strong = _ranges(body_current, i_spec)
     model = np.exp(_log_ekv(k_prime, shifted[0], n, ratio, vgs, ut, theta))
     errors["body"] = _errors(model, body_current, weak, strong)
@@ -391,7 +393,7 @@ def fit_all(work, workers=None):
                 jobs[("passive", corner, temp)] = pool.submit(run_passive, corner, temp, work)
         results = {key: job.result() for key, job in jobs.items()}
 
-    fits = {"generated": GENERATED, "phi": PHI,
+    fits = {"generated": GENERATED, "phi": equations.PHI,
             "mos": {kind: {} for kind in GEOMETRIES}, "res": {}, "mim": {}}
     errors = []
     columns = devices()

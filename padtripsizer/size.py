@@ -22,8 +22,8 @@ SHEET = 2000.0
 # designer's choices that the equations do not set (um)
 DEVICES = {
     "detector": {"wpd": 2.0, "lpd": 0.5, "r_w": 0.35, "w1": 40.0, "l1": 0.5, "w2": 80.0, "l2": 2.0},
-    "por": {"senses": "vh", "l1": 2.0, "l2": 2.0, "w3": 0.42, "l3": 20.0,
-            "w4": 0.42, "l4": 1.0, "w5": 0.42, "l5": 1.0, "w6": 0.42, "l6": 20.0, "n6": 8},
+    "por": {"senses": "vh", "l1": 2.5, "l2": 2.5, "w3": 0.42, "l3": 20.0, "n3": 2,
+            "w4": 0.42, "l4": 1.5, "w5": 0.42, "l5": 1.0, "w6": 0.42, "l6": 20.0, "n6": 8},
     "bod": {"w1": 1.5, "l1": 1.0, "w2": 1.5, "l2": 1.0, "w3": 0.42, "l3": 20.0,
             "w5": 4.0, "l5": 0.5, "w6": 0.42, "l6": 20.0, "n6": 8, "n3": 3, "wsw": 1.0, "lsw": 0.5},
     "logic": {"gate": {"wn": 0.42, "ln": 0.5, "wp": 0.84, "lp": 0.5},
@@ -32,16 +32,18 @@ DEVICES = {
                         "wr": 0.42, "lr": 0.5},
               "set_pullup": {"w": 0.42, "l": 20.0},
               "hold": {"ws": 0.42, "ls": 0.5, "wp": 0.42, "lp": 20.0, "wn": 0.42, "ln": 4.0,
-                       "wq": 2.0, "lq": 0.5}},
+                       "wq": 2.0, "lq": 0.5},
+              "collapse": {"ws": 0.42, "ls": 1.0, "wp": 1.0, "lp": 0.5, "wc": 4.0, "lc": 4.0,
+                           "wr": 0.42, "lr": 20.0, "wg": 0.42, "lg": 0.5, "wq": 2.0, "lq": 0.5}},
 }
 
 # trim brackets of the sizes that ngspice sets (um): widths, and the length of the hold's pull-down
 BRACKETS = {"por": (0.42, 4.0), "b": (0.42, 4.0), "c": (0.42, 16.0), "hold": (0.5, 16.0)}
 
-# at tt the power-up hold asserts above the code-11 trip of the bod trigger, so code 11
-# is trimmed by the length of the hold's pull-down, and the base composite is drawn at
-# the longest length and twice the least width
-BASE_WIDTH = 0.84
+# code 11 is trimmed by the length of the hold's pull-down, so the base composite is drawn
+# at the longest length and narrow enough that its own code-11 trip lies under the hold;
+# set by the trigger, code 11 asserts far too late on the 23 V/ms fall
+BASE_WIDTH = 0.6
 BASE_LENGTH = 20.0
 SWITCHED_LENGTH = 20.0
 VL_TAP = 0.65
@@ -50,9 +52,12 @@ TRIM_STEPS = 8
 FIELDS = {
     "corner": ("process", "temp", "vref", "vdd"),
     "levels": ("por_release", "bod00", "bod10", "bod11"),
-    "budget": ("detector_ua", "headroom"),
+    "budget": ("detector_ua", "headroom", "supply_ua"),
     "timing": ("ct_w", "ct_l", "ramp_v_per_ms"),
 }
+
+# fields that a target may leave out: the specification's static current at 3.6 V (uA)
+DEFAULTS = {"budget": {"supply_ua": 15.0}}
 
 
 class SizeError(RuntimeError):
@@ -67,6 +72,10 @@ def read_target(path):
         raise SizeError(f"{path}: no such target") from None
     except tomllib.TOMLDecodeError as error:
         raise SizeError(f"{path}: not TOML ({error})") from None
+    for table, values in DEFAULTS.items():
+        if isinstance(target.get(table), dict):
+            for key, value in values.items():
+                target[table].setdefault(key, value)
     for table, keys in FIELDS.items():
         if not isinstance(target.get(table), dict):
             raise SizeError(f"{path}: missing table [{table}]")
@@ -122,6 +131,9 @@ LEVELS = ("por_rise", "por_fall", "bod_rise", "hold", "trip00", "trip10", "trip1
 TRIALS = 12
 SEED = 7
 LEAST_WIDTH = 0.42
+PULLUPS = {"00": "abc", "10": "ab", "11": "a"}
+SUPPLY_VDD = 3.6
+SUPPLY_WEIGHT = 0.05
 
 
 def corner_fits(fits, kind, process, temp):
@@ -260,7 +272,7 @@ class Model:
         if name == "hold":
             return self.level(1, self.hold_trip, True)
         if name.startswith("trip"):
-            devices = self.trigger(bod, self.composites({"00": "abc", "10": "ab", "11": "a"}[name[4:]]))
+            devices = self.trigger(bod, self.composites(PULLUPS[name[4:]]))
             return self.level(2, lambda v: equations.trigger_trip(v, self.ut, devices, False), False)
         if name == "release":
             rises = [self.get(key) for key in ("por_rise", "bod_rise", "hold")]
@@ -276,6 +288,24 @@ class Model:
         for name in LEVELS:
             self.get(name)
         return dict(self.found), dict(self.slopes)
+
+    def supply_current(self, vdd, code):
+        """Static supply current at one VDD once released with PD low: the detector, both triggers
+        with their outputs low, and the weak pmos of the hold and of the set gate, whose gates
+        are VH and whose drains are held low."""
+        current, vh, vl = self.nodes(vdd)
+        por, bod, logic = self.sizes["por"], self.sizes["bod"], self.sizes["logic"]
+        sensed = vh if por.get("senses", "vh") == "vh" else self.vm_of(current)
+        por_devices = self.trigger(por, [self.pmos(por["w4"], por["l4"])])
+        bod_devices = self.trigger(bod, self.composites(PULLUPS[code]))
+        triggers = (equations.trigger_supply_current(vdd, sensed, self.ut, por_devices)
+                    + equations.trigger_supply_current(vdd, vl, self.ut, bod_devices))
+
+        # xhs above xhp has blk low on its gate, so xhp is taken from VDD
+        hold, weak = logic["hold"], logic["set_pullup"]
+        crowbar = sum(equations.ekv_current(*self.pmos(w, l), self.ut, vdd - vh, 0.0, vdd)
+                      for w, l in ((hold["wp"], hold["lp"]), (weak["w"], weak["l"])))
+        return current + triggers + crowbar
 
 
 def predict(sizes, fits, process, temp, vref, res="typ"):
@@ -294,9 +324,27 @@ def corner_table(sizes, fits):
     return rows
 
 
+def worst_supply(sizes, fits):
+    """Highest predicted static current at SUPPLY_VDD over the codes and the corners of the
+    corner table, with its corner as (process, temp, vref, res, code)."""
+    found = []
+    for process in kit.PROCESSES:
+        for temp in TEMPS:
+            for vref in VREF_ENDS:
+                for res in ("low", "high"):
+                    model = Model(sizes, fits, process, temp, vref, res)
+                    found += [(model.supply_current(SUPPLY_VDD, code), (process, temp, vref, res, code)) for code in CODES]
+    return max(found)
+
+
+def supply_corner(where):
+    process, temp, vref, res, code = where
+    return f"{process}, {temp} C, VREF {vref} V, R {res}, code {code}"
+
+
 def violations(sizes, fits, target):
-    """The constraints of the sizing at the target's corner, each as (name, amount in V); an
-    amount above zero breaks the constraint."""
+    """The constraints of the sizing at the target's corner, each as (name, amount in V), and the
+    supply current over every corner, weighed as volts; an amount above zero breaks the constraint."""
     corner, levels = target["corner"], target["levels"]
     model = Model(sizes, fits, corner["process"], corner["temp"], corner["vref"])
     found, slopes = model.levels()
@@ -310,7 +358,7 @@ def violations(sizes, fits, target):
         out.append((f"{key} window", max(low + MARGIN - value, value - high + MARGIN)))
         # a size held at the edge of its bracket leaves its level off the target
         out.append((f"{key} on target", abs(value - levels[key]) - ON_TARGET))
-        order = [found[key] for key in ("release", "bod00", "bod10", "bod11")]
+    order = [found[key] for key in ("release", "bod00", "bod10", "bod11")]
     if None not in order:
         for (upper, lower), (a, b) in zip(zip(order, order[1:]), zip(("release", "bod00", "bod10"), ("bod00", "bod10", "bod11"))):
             out.append((f"50 mV step {a} to {b}", 0.05 - (upper - lower)))
@@ -325,6 +373,13 @@ def violations(sizes, fits, target):
         tilted = Model(sizes, fits, corner["process"], corner["temp"], vref).levels()[0]
         if tilted["bod11"] is not None:
             out.append((f"M1 turn-on under bod11 at VREF {vref:.3f} V", tilted["turn_on"] + TURN_ON - tilted["bod11"]))
+
+    # no margin is taken off the budget, because the model reads 2 to 6 % over ngspice at every
+    # point checked, more than extraction adds; 1 uA over weighs as 50 mV of level
+    supply, where = worst_supply(sizes, fits)
+    limit = target["budget"]["supply_ua"]
+    out.append((f"supply current at {supply_corner(where)}, {supply * 1e6:.2f} uA against {limit:g} uA",
+                (supply * 1e6 - limit) * SUPPLY_WEIGHT))
     return out, found
 
 
@@ -387,7 +442,8 @@ def choose_length(sizes, fits, target):
     feasible = {length: item for length, item in found.items() if item[1][1] <= 0}
     if not feasible:
         length, (area, worst, _) = min(found.items(), key=lambda item: item[1][1][1])
-        raise SizeError(f"no switched length meets the constraints; binding: {worst[0]} by {worst[1] * 1e3:.0f} mV "
+        by = f"{worst[1] / SUPPLY_WEIGHT:.2f} uA" if worst[0].startswith("supply") else f"{worst[1] * 1e3:.0f} mV"
+        raise SizeError(f"no switched length meets the constraints; binding: {worst[0]} by {by} "
                         f"at the best point (length {length} um, {area:.0f} um2)")
     length = min(feasible, key=lambda key: (feasible[key][0], key))
     return length, feasible[length][0], feasible[length][2]
@@ -526,6 +582,7 @@ def size(target, folder, fits=None):
     predicted = predict(sizes, fits, corner["process"], corner["temp"], corner["vref"])
     predicted["area"] = area
     predicted["length"] = length
+    predicted["supply"], predicted["supply_corner"] = worst_supply(sizes, fits)
     return sizes, simulated, predicted, devices
 
 
@@ -572,7 +629,10 @@ def report(target_path, sizes, simulated, predicted, devices, target, fits=None)
               f"The switched composites are {predicted['length']:g} um long, the length of least drawn area "
               f"({SWITCHED_LENGTHS} tried by optuna, {TRIALS} trials, seed {SEED}). Area predicted from the "
               f"equation widths: {predicted['area']:.1f} um2; drawn with the trimmed widths: {block.area(sizes):.1f} um2 "
-              f"({(block.area(sizes) / predicted['area'] - 1) * 100:+.1f} %)."]
+              f"({(block.area(sizes) / predicted['area'] - 1) * 100:+.1f} %).", "",
+              f"The static supply current at {SUPPLY_VDD:g} V is predicted at {predicted['supply'] * 1e6:.2f} uA "
+              f"at most, at {supply_corner(predicted['supply_corner'])}, against a budget of "
+              f"{target['budget']['supply_ua']:g} uA."]
     if fits is not None:
         lines += ["", "Predicted levels over the five processes, -40, 50 and 125 C, VREF 0.98 and 1.02 V and the "
                   "low and high resistor corners, against the specification's windows:", ""]

@@ -52,13 +52,21 @@ def limit_steps(deck, steps):
 _FAILED_MEASURE = re.compile(r"error: measure\s+(\S+)|^\s*\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!?\s*$", re.IGNORECASE)
 
 
-def errors(text, may_fail=()):
-    """Error lines of a log; a failed measure is one too, unless may_fail names it."""
+# ngspice moves on to true gmin and source stepping after this warning, and an op that
+# none of them solves prints an error of its own
+_GMIN_NOTE = re.compile(r"^\s*warning: dynamic gmin stepping failed\s*$", re.IGNORECASE)
+
+
+def errors(text, may_fail=(), gmin_may_fail=False):
+    """Error lines of a log; a failed measure is one too, unless may_fail names it, and so is a failed
+    dynamic gmin stepping, unless gmin_may_fail is set."""
     allowed = {name.lower() for name in may_fail}
     found = []
     for line in text.splitlines():
         failed = _FAILED_MEASURE.search(line)
         if failed and (failed.group(1) or failed.group(2)).lower() in allowed:
+            continue
+        if gmin_may_fail and _GMIN_NOTE.match(line):
             continue
         if any(pattern.search(line) for pattern in _ERRORS):
             found.append(line.strip())
@@ -84,7 +92,8 @@ def number(name, text):
     return value
 
 
-def run(deck, folder, expect=(), name="bench", steps=STEPS, timeout=WALL_CLOCK, seed=1, may_fail=()):
+def run(deck, folder, expect=(), name="bench", steps=STEPS, timeout=WALL_CLOCK, seed=1, may_fail=(),
+        gmin_may_fail=False):
     """Run a deck in its own folder and return its printed figures, keyed in lower case as ngspice prints them."""
     ngspice = shutil.which("ngspice")
     if ngspice is None:
@@ -115,7 +124,7 @@ def run(deck, folder, expect=(), name="bench", steps=STEPS, timeout=WALL_CLOCK, 
 
     if re.search(r"condition met: stop\s+after", output):
         raise SimulationError(f"{deck_file}: ngspice ran past {steps} steps (see {log})")
-    problems = errors(output, may_fail)
+    problems = errors(output, may_fail, gmin_may_fail)
     if problems:
         shown = "\n  ".join(problems[:10])
         raise SimulationError(f"{deck_file}: ngspice reported\n  {shown}\n(see {log})")

@@ -53,13 +53,6 @@ def test_short_sweep_is_an_error():
         check.read_sweeps(text, ["release"])
 
 
-def test_only_a_failed_dynamic_gmin_stepping_is_let_pass():
-    note = "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: True gmin stepping completed\n"
-    assert check.only_gmin_notes(note)
-    assert not check.only_gmin_notes(note + "Error: no convergence in op\n")
-    assert not check.only_gmin_notes(note.replace("Dynamic", "True"))
-
-
 @pytest.mark.parametrize("error, counts", [(0.059, True), (-0.059, True), (0.061, False), (-0.061, False)])
 def test_60_mv_bound(error, counts):
     predicted = {"release": 2.70 + error, "bod00": 2.40, "bod10": 2.15, "bod11": 1.90}

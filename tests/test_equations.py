@@ -126,3 +126,19 @@ def test_a_stronger_pull_up_raises_the_falling_trip():
     weak = eq.trigger_trip(3.3, UT, mirror_devices(0.5), False)
     strong = eq.trigger_trip(3.3, UT, mirror_devices(2.0), False)
     assert strong > weak + 0.02
+
+
+def test_trigger_supply_current_by_hand():
+    # the pull-up and p5 in series are one device of W/L 1 at VSG 2.3 V: 100 uA/V2 * 1.6^2 / 2 = 128 uA;
+    # the node sits 0.4686 V under VDD, where (3.2 x - x^2) = (1.6 - x)^2, so p6 adds
+    # 100 uA/V2 * 0.005 * (3.3 - 0.4686 - 0.7)^2 / 2 = 1.136 uA
+    devices = {"p5": (SERIES, 2.0), "p6": (SERIES, 0.005), "pullups": [(SERIES, 2.0)]}
+    assert eq.trigger_supply_current(3.3, 1.0, UT, devices) == pytest.approx(129.14e-6, rel=1e-3)
+
+
+def test_trigger_supply_current_halves_with_the_pull_up():
+    # with a pull-up as strong as p5 the path is half of p5 alone
+    strong = {"p5": (SERIES, 2.0), "p6": (SERIES, 1e-6), "pullups": [(SERIES, 2000.0)]}
+    equal = dict(strong, pullups=[(SERIES, 2.0)])
+    ratio = eq.trigger_supply_current(3.3, 1.0, UT, equal) / eq.trigger_supply_current(3.3, 1.0, UT, strong)
+    assert ratio == pytest.approx(0.5, rel=2e-3)

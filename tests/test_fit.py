@@ -3,7 +3,7 @@ import math
 
 import pytest
 
-from padtripsizer import fit, kit, spice
+from padtripsizer import equations, fit, kit, spice
 from padtripsizer.fit import FitError
 
 PROCESS = "tt"
@@ -70,6 +70,14 @@ def test_ekv_current_in_weak_and_strong_inversion(fits, simulated, kind):
         _, (w, l), vgs = points[name]
         ratio = fit.ekv_current(entry(fits, kind, (w, l)), w, l, vgs, 0.0, TEMP) / found[f"i_{name}"]
         assert 1 / limit < ratio < limit, f"{kind} {region} at {vgs} V: model over simulation is {ratio:.3f}"
+
+
+@pytest.mark.parametrize("vgs, vsb, temp", [(0.4, 0.0, -40), (0.9, 0.0, 50), (2.2, 1.0, 125), (1.5, 0.5, 50)])
+def test_ekv_current_agrees_with_the_sizer_in_saturation(vgs, vsb, temp):
+    device = {"k_prime": 1.2e-4, "vth": 0.75, "n": 1.4, "theta": 0.3, "gamma": 0.6}
+    ut = equations.thermal_voltage(temp)
+    sizer = equations.ekv_current(device, 4.0, ut, vgs + vsb, vsb, math.inf)
+    assert fit.ekv_current(device, 2.0, 0.5, vgs, vsb, temp) == pytest.approx(sizer, rel=1e-6)
 
 
 def test_resistor_fit_at_a_third_length(fits, simulated):

@@ -140,3 +140,98 @@ def test_default_design_predicts_every_level(root):
     for key in ("release", "bod00", "bod10", "bod11", "hold", "turn_on"):
         assert found[key] is not None, key
     assert found["release"] > found["bod00"] > found["bod10"] >= found["bod11"] > found["turn_on"]
+
+
+def test_supply_budget_defaults_to_the_specification(tmp_path):
+    assert size.read_target(write(tmp_path, TARGET))["budget"]["supply_ua"] == 15.0
+    given = TARGET.replace("headroom = 0.1", "headroom = 0.1\nsupply_ua = 14.0")
+    assert size.read_target(write(tmp_path, given))["budget"]["supply_ua"] == 14.0
+    with pytest.raises(size.SizeError, match="budget.supply_ua"):
+        size.read_target(write(tmp_path, TARGET.replace("headroom = 0.1", 'headroom = 0.1\nsupply_ua = "low"')))
+
+
+class Blank:
+    """A model whose levels all lack a crossing."""
+
+    def __init__(self, *args):
+        pass
+
+    def levels(self):
+        return dict.fromkeys(size.LEVELS), {}
+
+
+def blank_violations(tmp_path, monkeypatch, supply):
+    monkeypatch.setattr(size, "Model", Blank)
+    monkeypatch.setattr(size, "worst_supply", lambda sizes, fits: (supply, ("ff", 125, 1.02, "low", "00")))
+    return dict(size.violations({}, {}, size.read_target(write(tmp_path, TARGET)))[0])
+
+
+def test_no_crossing_in_any_window_breaks_without_a_crash(tmp_path, monkeypatch):
+    broken = blank_violations(tmp_path, monkeypatch, 10e-6)
+    for key in size.WINDOWS:
+        assert broken[f"{key} window: no crossing"] == math.inf
+    assert not any(name.startswith("50 mV step") for name in broken)
+
+
+def test_supply_current_over_the_budget_breaks(tmp_path, monkeypatch):
+    over = blank_violations(tmp_path, monkeypatch, 16.1e-6)
+    name = next(name for name in over if name.startswith("supply current"))
+    assert "ff, 125 C, VREF 1.02 V, R low, code 00, 16.10 uA" in name
+    assert over[name] == pytest.approx(1.1 * size.SUPPLY_WEIGHT)
+    under = blank_violations(tmp_path, monkeypatch, 14.0e-6)
+    assert max(amount for name, amount in under.items() if name.startswith("supply")) < 0
+
+
+def test_infeasible_supply_is_named_in_microamperes(monkeypatch):
+    lengths_study(monkeypatch, lambda length: [("supply current at ff, 16.10 uA against 15 uA", 1.1 * size.SUPPLY_WEIGHT)])
+    with pytest.raises(size.SizeError, match=r"binding: supply current .* by 1.10 uA"):
+        size.choose_length({}, {}, {})
+
+
+def present_sizes(root):
+    import json
+    return json.loads((root / "designs/porbod/sizes.json").read_text())
+
+
+def test_supply_current_rises_with_the_code_and_the_fast_hot_corner(root):
+    from padtripsizer import fit
+    sizes, fits = present_sizes(root), fit.load(root / "fits/porbod.json")
+    hot = size.Model(sizes, fits, "ff", 125, 1.02, "low")
+    assert hot.supply_current(3.6, "00") > hot.supply_current(3.6, "10") > hot.supply_current(3.6, "11")
+    assert hot.supply_current(3.6, "00") > size.Model(sizes, fits, "tt", 50, 1.0).supply_current(3.6, "00")
+    worst, where = size.worst_supply(sizes, fits)
+    assert worst == pytest.approx(hot.supply_current(3.6, "00")) and where == ("ff", 125, 1.02, "low", "00")
+
+
+def supply_deck(sizes, process, temp, vref, code, res):
+    from padtripsizer import circuit, kit
+    bits = {"1": "v(vdd)", "0": "0"}
+    return f"""porbod static supply current at {process} {temp} C, VREF {vref} V, R {res}, code {code}
+{chr(10).join(kit.model_lines(process, res=res))}
+.temp {temp}
+{circuit.spice(sizes)}
+vsup vdd 0 pwl(0 0 1m 3.6 2m 3.6)
+vref vref 0 {vref}
+vpd pd 0 0
+bcode1 code1 0 v = {bits[code[0]]}
+bcode0 code0 0 v = {bits[code[1]]}
+xdut vdd 0 vref code1 code0 pd rst_n porbod
+cload rst_n 0 1p
+.option method=gear reltol=1e-4
+.control
+tran 1u 2m 0 2u
+meas tran supply avg i(vsup) from=1.9m to=2m
+meas tran rst_n find v(rst_n) at=2m
+.endc
+.end
+"""
+
+
+def test_supply_model_reads_a_little_over_ngspice(root, tmp_path, ngspice, pdk):
+    from padtripsizer import fit, spice
+    sizes = present_sizes(root)
+    found = spice.run(supply_deck(sizes, "ff", 125, 1.02, "00", "low"), tmp_path, expect=("supply", "rst_n"))
+    assert found["rst_n"] > 3.5
+    model = size.Model(sizes, fit.load(root / "fits/porbod.json"), "ff", 125, 1.02, "low").supply_current(3.6, "00")
+    # the budget takes no margin, so the model must not read under ngspice
+    assert 1.0 <= model / -found["supply"] <= 1.1

@@ -1,4 +1,5 @@
 import math
+import os
 
 import pytest
 
@@ -174,3 +175,41 @@ meas tran t_y when v(a)=0.5 rise=1
     assert found["t_y"] == pytest.approx(0.5e-3, rel=1e-3)
     with pytest.raises(spice.SimulationError, match="t_x"):
         spice.run(deck, tmp_path / "unlisted", expect=["t_y"], may_fail=["t_z"])
+
+
+GMIN_NOTE = "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: True gmin stepping completed\n"
+
+
+def test_failed_dynamic_gmin_stepping_passes_only_when_allowed():
+    assert spice.errors(GMIN_NOTE) == ["Warning: Dynamic gmin stepping failed"]
+    assert spice.errors(GMIN_NOTE, gmin_may_fail=True) == []
+    assert spice.errors(GMIN_NOTE.replace("Dynamic", "True"), gmin_may_fail=True) == ["Warning: True gmin stepping failed"]
+
+
+def stand_in_ngspice(folder, monkeypatch, log):
+    """An ngspice on PATH that prints log and exits with 0."""
+    folder.mkdir()
+    (folder / "log.txt").write_text(log)
+    script = folder / "ngspice"
+    script.write_text(f"#!/bin/sh\ncat '{folder / 'log.txt'}'\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+
+
+def test_run_lets_an_allowed_gmin_note_pass(tmp_path, monkeypatch):
+    stand_in_ngspice(tmp_path / "bin", monkeypatch, GMIN_NOTE + "vend = 1.0\n")
+    assert spice.run(CONTROL_DECK, tmp_path / "note", expect=["vend"], gmin_may_fail=True)["vend"] == 1.0
+    with pytest.raises(SimulationError, match="Dynamic gmin stepping failed"):
+        spice.run(CONTROL_DECK, tmp_path / "strict", expect=["vend"])
+
+
+@pytest.mark.parametrize("log", [
+    GMIN_NOTE + "Error: no convergence in op\nvend = 1.0\n",
+    GMIN_NOTE + "dc simulation(s) aborted\n",
+    "Reference value :  8.0e-01Warning: Dynamic gmin stepping failed\nvend = 1.0\n",
+    "Warning: Dynamic gmin st\ufffdpping failed\nvend = 1.0\n",
+])
+def test_run_raises_on_other_errors_and_garbled_notes(tmp_path, monkeypatch, log):
+    stand_in_ngspice(tmp_path / "bin", monkeypatch, log)
+    with pytest.raises(SimulationError, match="ngspice reported"):
+        spice.run(CONTROL_DECK, tmp_path / "sweep", expect=["vend"], gmin_may_fail=True)

@@ -14,6 +14,7 @@ bod11 = 1.85
 [budget]
 detector_ua = 4.7
 headroom = 0.1
+supply_ua = 15.0
 
 [timing]
 ct_w = 22.0
