@@ -271,3 +271,63 @@ review did not run the extracted netlist or the mismatch rows.
      - minor
      - None needed.
      - rows por_*.
+
+Review of the detector change
+-----------------------------
+
+The whole run of revision 9e5c2ce showed the levels spreading with process and temperature, high at sf
+and low at fs. The plan's answer, a MOS divider for VL and a sizer that aims at the measured worst
+corner, was reviewed by reading and hand arithmetic, and the findings below came back. The divider was
+then tried in ngspice before it was built ("porbod over the corners", section "The MOS divider for
+VL"), and it was not taken.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the design or state
+     - Covered by
+   * - S
+     - Levels spread with process and temperature: POR release 3.130 V at sf_rh_ch, 125 C, VREF 1.02 V
+       and code 10 at 1.609 V at fs_rl_ch, -40 C, VREF 0.98 V in the whole run of revision 9e5c2ce.
+     - critical
+     - Open. The size report now gives each level's NMOS and PMOS terms (-0.59 to -1.31 and +1.00 to
+       +1.18 V/V at tt), which add at sf and fs. The sizer aims the levels at the middle of their
+       measured spread (attempt 7). The divider of the plan widened the spread with the present BOD
+       trigger, whose falling trip follows its input pair's NMOS threshold.
+     - the whole run of attempt 7 (rows por_* and bod*); designs/porbod/size-report.md.
+   * - 12
+     - A divider of NMOS diodes alone keeps c_N near -G.
+     - critical
+     - No divider is built. The size report gives the M2 term of each level (c_N with the loop gain),
+       -2.0 to -4.1 V/V for the tap of R1.
+     - tests/test_spread.py, the M2 term of code 10 against ngspice at ss and ff.
+   * - 13
+     - A divider biased by VH alone is over the budget at 3.6 V or lags in the cold.
+     - critical
+     - No divider is built, so nothing draws from VH but R1. The divider that was tried took every
+       branch from a copy of M2's current.
+     - no test: listed in tests/misses.md until a divider is built.
+   * - 14
+     - The POR needs coefficients of its own.
+     - high
+     - The size report gives G.a of each level from the gain of VREF. The POR's sensed node stays VH,
+       whose NMOS term the POR trigger's own threshold (0.98 of the NMOS shift) nearly cancels.
+     - tests/test_spread.py, the VREF gain of the POR against ngspice at ss and ff.
+   * - 15
+     - The temperature target must include c_N times the drift of VGS2.
+     - high
+     - The size report gives each level's slope from -40 to 125 C. The equations miss the cold trips
+       of the BOD trigger: code 11 falls 0.55 mV/K by the equations and 2.37 mV/K in ngspice.
+     - tests/test_spread.py, the code-11 slope against ngspice (a listed miss in tests/misses.md).
+   * - 16
+     - A max-min over the DC points alone leaves out the ramp lag.
+     - high
+     - The sizer moves each of the 60 DC levels by the lag of VH on the 23 V/ms ramp at both MiM
+       corners (120 values a level) and aims at the middle of that spread. The lag of VH alone is
+       small (7.5 mV in ngspice at tt, -40 C, 7.8 mV estimated); the fast-ramp shifts of the whole runs
+       come from the triggers, which the estimate leaves out.
+     - tests/test_spread.py, the lag estimate against a ramp run at tt, -40 C.

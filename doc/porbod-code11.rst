@@ -155,3 +155,10 @@ not leave the window. Since attempt 6 the base composite is 0.6 um wide, so that
 hold over the corners (the reason is given there). Halved, that is 0.3 um, under the least width of
 the 5 V devices (0.42 um). The patched copy then does not build, because the layout refuses the device,
 and a build that fails is no catch, so the fault stays open in signoff/pending for a second reason.
+
+In attempt 7 the base composite is 0.84 um wide again, so the faulted copy draws 0.42 um devices and
+builds. At tt, 50 C, VREF 1.0 V the equations put the trigger's own code-11 trip at 1.858 V and at
+1.790 V with the fault (-68 mV), but the hold sets code 11 at 1.928 V in both. The trim deck of the
+sizer (2.3 V/ms ramp of the schematic in ngspice) asserts code 11 at 1.903 V with and without the
+fault. The fault therefore stays in signoff/pending with a shift of 0 mV at the row's corner; the
+design is not moved towards a window edge to catch it.

@@ -53,8 +53,13 @@ Attempts
    2.5 um (was 2 um). The collapse circuit of the section below is added. The whole run was made on
    the work tree and not committed.
 6. As attempt 5 with the detector at 4.2 uA, XPP4 1.5 um long, the POR N3 a stack of two and the
-   base composite 0.6 um wide (was 0.84 um). This is the present design, and its whole run was made
-   on the tree of the commit that brought it in.
+   base composite 0.6 um wide (was 0.84 um). Its whole run was made on the tree of the commit that
+   brought it in (revision 9e5c2ce).
+7. As attempt 6 with the base composite 0.84 um wide, so that the planted fault with half its width is
+   a legal device, and with the levels aimed by ``padtripsizer size`` so that the measured spread of
+   each one sits in the middle of its window (aims 2.707, 2.409, 2.177 and 1.903 V at tt, 50 C for
+   targets of 2.75, 2.40, 2.15 and 1.90 V). VL is still the tap of R1, because the MOS divider of the
+   section below widened the spread with this BOD trigger. This is the present design.
 
 Attempt 4 was found with the equations. With the fitted devices, ``padtripsizer size`` predicts the levels
 at 60 corners in about 25 s, so one size at a time was varied around attempt 3 (VL tap, input pair, base
@@ -100,6 +105,7 @@ reordered NOR neither does.
      - Attempt 4
      - Attempt 5
      - Attempt 6
+     - Attempt 7
    * - por_fast
      - 3.034 V, sf_rh_ch 125 C 1.02 (54)
      - 3.035 V, sf_rh_ch 125 C 1.02 (56)
@@ -107,6 +113,7 @@ reordered NOR neither does.
      - 3.040 V, sf_rh_ch 125 C 1.02 (56)
      - 3.033 V, sf_rh_ch -40 C 1.02 (54)
      - 3.130 V, sf_rh_ch 125 C 1.02 (90)
+     - 3.065 V, sf_rh_ch 125 C 1.02 (53)
    * - por_slow
      - 3.300 V, ff_rl_cl -40 C 0.98 (20)
      - 2.991 V, sf_rh_ch 125 C 1.02 (14)
@@ -114,6 +121,7 @@ reordered NOR neither does.
      - 2.992 V, sf_rh_ch 125 C 1.02 (14)
      - 2.401 V, fs_rl_cl 50 C 0.98 (41)
      - 3.068 V, sf_rh_ch 125 C 1.02 (51)
+     - 2.427 V, fs_rl_cl -40 C 0.98 (43)
    * - bod00_fast
      - 1.932 V, ff_rl_ch -40 C 0.98 (49)
      - 2.032 V, ff_rl_ch -40 C 0.98 (45)
@@ -121,6 +129,7 @@ reordered NOR neither does.
      - 2.152 V, fs_rl_ch -40 C 0.98 (8)
      - 2.148 V, fs_rl_ch -40 C 0.98 (9)
      - 2.131 V, fs_rl_ch -40 C 0.98 (8)
+     - 2.142 V, ff_rl_ch -40 C 0.98 (8)
    * - bod00_slow
      - 2.765 V, ss_rh_cl 125 C 1.02 (52)
      - 2.704 V, ss_rh_cl 125 C 1.02 (47)
@@ -128,6 +137,7 @@ reordered NOR neither does.
      - met
      - met
      - met
+     - 2.613 V, ss_rh_cl 125 C 1.02 (4)
    * - bod10_fast
      - 1.679 V, fs_rl_ch -40 C 0.98 (23)
      - 1.641 V, fs_rl_ch -40 C 0.98 (22)
@@ -135,6 +145,7 @@ reordered NOR neither does.
      - 1.671 V, fs_rl_ch -40 C 0.98 (17)
      - 1.615 V, fs_rl_ch -40 C 0.98 (21)
      - 1.609 V, fs_rl_ch -40 C 0.98 (21)
+     - 1.529 V, fs_rl_ch -40 C 0.98 (12)
    * - bod10_slow
      - 1.853 V, ff_rl_ch 125 C 0.98 (26)
      - 1.855 V, ff_rl_ch 125 C 0.98 (22)
@@ -142,6 +153,7 @@ reordered NOR neither does.
      - met
      - 1.887 V, fs_rl_cl -40 C 0.98 (2)
      - 1.863 V, fs_rl_ch -40 C 0.98 (2)
+     - met
    * - bod11_fast
      - 2.211 V, sf_rh_cl -40 C 1.02 (17)
      - 2.208 V, sf_rh_cl -40 C 1.02 (19)
@@ -149,6 +161,7 @@ reordered NOR neither does.
      - 1.624 V, fs_rl_ch 125 C 0.98 (13)
      - 1.340 V, sf_rh_ch -40 C 0.98 (80)
      - 1.592 V, fs_rl_ch 125 C 0.98 (28)
+     - 1.518 V, fs_rl_ch -40 C 0.98 (18)
    * - bod11_slow
      - 2.251 V, sf_rh_cl -40 C 1.02 (29)
      - 2.251 V, sf_rh_cl -40 C 1.02 (29)
@@ -156,9 +169,11 @@ reordered NOR neither does.
      - 2.126 V, ss_rh_cl -40 C 1.02 (16)
      - 1.636 V, fs_rl_ch 125 C 0.98 (11)
      - 1.672 V, ff_rl_cl 125 C 0.98 (16)
+     - 2.126 V, ss_rh_cl -40 C 1.02 (16)
    * - step10_fast
      - 0.001 V, sf_rl_cl -40 C 1.02 (10)
      - -0.000 V, sf_rl_cl -40 C 0.98 (8)
+     - met
      - met
      - met
      - met
@@ -170,6 +185,7 @@ reordered NOR neither does.
      - met
      - met
      - met
+     - met
    * - step11_fast
      - -0.008 V, fs_rl_cl -40 C 0.98 (54)
      - -0.002 V, ff_rl_ch 50 C 0.98 (52)
@@ -177,6 +193,7 @@ reordered NOR neither does.
      - -0.005 V, fs_rl_ch -40 C 0.98 (4)
      - -0.052 V, fs_rh_ch -40 C 0.98 (4)
      - -0.024 V, fs_rh_ch -40 C 0.98 (4)
+     - -0.005 V, fs_rl_cl -40 C 0.98 (3)
    * - step11_slow
      - -0.000 V, ff_rh_ch -40 C 1.02 (51)
      - -0.001 V, ff_rl_ch -40 C 0.98 (48)
@@ -184,11 +201,13 @@ reordered NOR neither does.
      - met
      - met
      - 0.013 V, fs_rl_ch -40 C 0.98 (2)
+     - met
    * - iq00
      - met
      - met
      - met
      - 15.595 uA, ff_rl_cl 125 C 1.02 (4)
+     - met
      - met
      - met
    * - delay10
@@ -198,6 +217,7 @@ reordered NOR neither does.
      - met
      - 131.590 us, fs_rh_cl -40 C 0.98 (4)
      - 131.283 us, fs_rh_cl -40 C 0.98 (4)
+     - 128.1 us, fs_rh_ch -40 C 0.98 (2)
    * - delay11
      - met
      - met
@@ -205,6 +225,7 @@ reordered NOR neither does.
      - met
      - 123.614 us, ss_rh_ch -40 C 0.98 (27)
      - 121.449 us, fs_rh_ch -40 C 0.98 (4)
+     - 116.7 us, fs_rh_ch -40 C 0.98 (2)
    * - pd_hold
      - -0.000 V/V, ss_rl_ch -40 C 1.02 (47)
      - -0.000 V/V, sf_rh_cl 50 C 1.02 (37)
@@ -212,6 +233,7 @@ reordered NOR neither does.
      - met
      - -0.000 V/V, sf_rh_cl 50 C 0.98 (1)
      - -0.000 V/V, tt_rl_cl -40 C 0.98 (5)
+     - met
    * - por_pd
      - 3.300 V, tt_rl_cl 50 C 1.02 (134)
      - 3.300 V, tt_rl_cl 50 C 1.02 (135)
@@ -219,6 +241,7 @@ reordered NOR neither does.
      - 3.300 V, tt_rl_cl 50 C 1.02 (134)
      - 3.033 V, sf_rh_ch -40 C 1.02 (30)
      - 3.130 V, sf_rh_ch 125 C 1.02 (55)
+     - 3.3 V, no release, fs_rl_cl 125 C 0.98 (47)
    * - por_fast_mc
      - 2.974 V, tt 125 C sample 23 (8)
      - met
@@ -226,6 +249,7 @@ reordered NOR neither does.
      - 2.970 V, tt 125 C sample 9 (8)
      - met
      - 3.088 V, tt 125 C sample 9 (19)
+     - 2.998 V, tt 125 C sample 19 (8)
    * - por_slow_mc
      - 2.534 V, tt 125 C sample 20 (1)
      - 2.344 V, tt 125 C sample 8 (1)
@@ -233,10 +257,12 @@ reordered NOR neither does.
      - 2.522 V, tt -40 C sample 10 (1)
      - 2.467 V, tt -40 C sample 16 (14)
      - 3.030 V, tt 125 C sample 9 (7)
+     - 2.526 V, tt -40 C sample 9 (1)
    * - bod10_fast_mc
      - met
      - met
      - 1.917 V, tt -40 C sample 28 (2)
+     - met
      - met
      - met
      - met
@@ -247,9 +273,11 @@ reordered NOR neither does.
      - met
      - 1.574 V, tt -40 C sample 4 (81)
      - 1.688 V, tt 125 C sample 30 (2)
+     - met
    * - bod11_slow_mc
      - 2.142 V, tt -40 C sample 6 (24)
      - 2.135 V, tt -40 C sample 3 (26)
+     - met
      - met
      - met
      - met
@@ -261,9 +289,11 @@ reordered NOR neither does.
      - met
      - met
      - met
+     - met
    * - step11_slow_mc
      - -0.000 V, tt -40 C sample 30 (17)
      - -0.000 V, tt -40 C sample 19 (11)
+     - met
      - met
      - met
      - met
@@ -275,6 +305,7 @@ reordered NOR neither does.
      - met
      - 121.882 us, tt -40 C sample 25 (20)
      - met
+     - met
    * - sizing_accuracy
      - not built
      - not built
@@ -282,6 +313,7 @@ reordered NOR neither does.
      - 7 cases, tt (1)
      - 3 cases, tt (1)
      - 2 cases, tt (1)
+     - 0 cases, tt (1)
 
 Attempt 6 is kept. It is the first attempt that meets the supply current (iq00 at 14.26 uA at most,
 ff_rl_cl, 125 C) and brings every collapse with PD high back to a release. Against attempt 4 it loses
@@ -295,6 +327,70 @@ The BOD rows that are still open miss on the 23 V/ms fall at the fast-NMOS corne
 11 at the corners where the hold sets the level (ss and sf, -40 C) or where the trigger sits lowest (fs
 and ff, 125 C). The POR release misses at sf and ss, 125 C, where it follows VSG of M1, and por_pd now
 misses only where the release itself does.
+
+Attempt 7 is kept. Its whole run (``make signoff`` on the work tree of the commit that brought it in,
+spec 30 of 48 items in 2116 s) meets bod10_slow, step11_slow, pd_hold and bod11_fast_mc, which attempt
+6 missed, and halves the values outside on por_fast (53 against 90), bod10_fast (12 against 21) and
+delay10 and delay11 (2 against 4). The release still spreads from 2.427 V (fs, -40 C) to 3.065 V (sf,
+125 C). The aim of code 00 (2.409 V at tt) pushed bod00_slow 13 mV over its window at ss, 125 C, VREF
+1.02 V, because the sizer's spread of that level (2.144 to 2.656 V with its offset) is wider than the
+window, while the measured one (2.200 to 2.613 V) is 413 mV wide and sits 6 mV higher. por_pd has no release after the collapse with
+PD high at all eight fs, 125 C points. On the extracted netlist at fs_rl_cl, 125 C, VREF 0.98 V the
+collapse circuit fires near 1.1 V of VDD and XCQ, its gate at 0.83 V, does not pull q down, while the
+schematic netlists of attempts 6 and 7 both reset and release at that corner. The parasitic behind it
+is not found yet. The faulted copy with half the base composite builds now, and the fault stays open
+(doc/porbod-code11.rst).
+
+The MOS divider for VL
+----------------------
+
+The plan takes VL from a diode-connected MOS divider biased by copies of the detector current (the
+architecture, section 1.5 "Spread of the levels"), so that the NMOS threshold of M2 leaves the levels
+and a PMOS threshold in VL cancels that of M1. Its table assumes that the falling trip of the BOD
+trigger carries no NMOS threshold, as equation 1.4 has it. The triggers of attempt 6 were swept alone
+in ngspice, the input at a fixed VDD, at the five processes and three temperatures (scratch DC runs on
+the sizes of revision 9e5c2ce, not committed). At 50 C and a VDD of 2.2 V the code-00 falling trip is
+0.907 V at tt, 0.899 V at ss, 0.889 V at ff, 0.821 V at sf and 0.970 V at fs, and it rises 0.25 V per
+volt of VDD. Against the device shifts of the architecture's table this is 0.82 of the NMOS threshold
+and -0.29 of the PMOS one. The POR's rising trip at 2.8 V carries 0.98 of the NMOS threshold and -0.39
+of the PMOS one, with 0.45 V per volt of VDD. Both triggers are set by their input pairs, because the
+pull-ups and the feedback stacks are long and weak.
+
+The equations give the same picture for the present design (designs/porbod/size-report.md). At tt,
+50 C a level moves by -0.59 to -1.31 V per volt of every NMOS threshold and by +1.00 to +1.18 V per
+volt of every PMOS threshold, so the two add at sf and fs, which is the pattern of every whole run.
+The M2 term alone is -2.0 to -4.1 V/V, and the trigger's own NMOS term takes most of it back.
+
+A divider that takes VGS2 out of VL therefore leaves the trigger's NMOS term without its counterpart.
+One was tried on the same scratch runs: VL = VH + VSG of a PMOS follower - VGS of an NMOS diode, the
+follower fed from a PMOS mirror and the diode from a sink, each branch a copy of M2's current. With R1
+at the length of R0 (G near 1) the DC code-00 level of the detector and triggers alone spread from
+2.073 to 2.595 V over the 48 corners that converged (the -40 C points at tt, ss and fs did not),
+against 2.273 to 2.621 V for the tap of R1 in the same deck. Code 10 spread 512 mV against 417 mV and
+code 11 580 mV against 589 mV. The levels now rose at fs and fell at sf and with temperature. With R1
+at 80 and 110 um, at 15 corners (VREF 0.98 V, low resistors), code 00 still spread 424 and 461 mV.
+
+Cancelling M1 with a PMOS threshold in VL while keeping VGS2 in it needs VL near VGS2 plus a share of
+VSG, about 1.45 V at tt with a whole VSG, while the BOD trigger's falling trip at the code-11 level
+cannot exceed VDD - |VTP|, about 1.0 V at 1.9 V. A BOD input pair of 0.42 by 20 um, which leaves the
+trip to the pull-up ratio as equation 1.4 has it, was swept as well: its code-00 trip still rose
+128 mV from sf to fs at 2.5 V, and with the divider it no longer switched inside the sweep at most
+corners. A divider pays only together with a BOD trigger whose falling trip follows the pull-up ratio
+and a detector resized around it, which is the next attempt.
+
+Where the hold and the triggers set the levels
+----------------------------------------------
+
+By the equations, at the 60 corners of the size report, the power-up hold sets code 11 at 58 corners
+and the trigger at the other two (fs, 125 C, high resistors, both VREF ends), the triggers set codes 00
+and 10 everywhere, and the POR trigger sets the release everywhere (the BOD trigger's rising trip and
+the hold lie below it). ngspice disagrees in
+the cold. With the detector and the triggers alone in a DC sweep at tt, -40 C (``check.front_levels``),
+the trigger's code-10 and code-11 trips are 2.406 and 2.339 V, close to code 00 (2.421 V), against 2.189
+and 1.943 V at 50 C. The ramps of the testbench measure lower levels there, because the weak nodes of
+the trigger lag on a 2.3 V/ms fall. A supply that falls more slowly than the testbench's slow ramp in
+the cold will see codes 10 and 11 assert above their windows. No row of the specification measures
+it, and tests/misses.md lists the equations' miss of that slope.
 
 Collapse with PD high
 ---------------------

@@ -371,3 +371,82 @@ def main(argv=None):
     if unreadable or all(row["status"] == "error" for row in rows):
         return 1
     return 0
+
+
+FRONT_STEP = 0.002
+FRONT_FIGURES = ("por_rise", "trip00", "trip10", "trip11")
+
+
+def front_deck(sizes, process, temp, vref, res="typ", m2_shift=0.0):
+    """DC sweeps of the detector and the triggers alone: the POR trigger's output falling on a rising
+    VDD, and the BOD trigger's output rising on a falling VDD for each code."""
+    blocks = [f"dc vsup 1.0 {TOP} {FRONT_STEP}", "let half = v(vdd) / 2",
+              "meas dc por_rise when v(pob)=half fall=1", "destroy all"]
+    for code in ("00", "10", "11"):
+        blocks += [f"alterparam code1 = {code[0]}", f"alterparam code0 = {code[1]}", "reset",
+                   f"dc vsup {TOP} 1.0 -{FRONT_STEP}", "let half = v(vdd) / 2",
+                   f"meas dc trip{code} when v(bob)=half rise=1", "destroy all"]
+    return f"""porbod detector and triggers at {process} {temp} C, VREF {vref} V
+{chr(10).join(kit.model_lines(process, res, res))}
+.temp {temp}
+{circuit.front(sizes, m2_shift)}
+.param code1=0 code0=0
+vsup vdd 0 {TOP}
+vref vref 0 {vref}
+ecode1 code1 0 vdd 0 {{code1}}
+ecode0 code0 0 vdd 0 {{code0}}
+xdut vdd 0 vref code1 code0 pob bob porbod_front
+.option reltol=1e-4 itl1=500
+.control
+{chr(10).join(blocks)}
+.endc
+.end
+"""
+
+
+def front_levels(sizes, folder, process, temp, vref, res="typ", m2_shift=0.0):
+    """POR rising trip and BOD falling trips in volts of VDD from front_deck; None where a trigger
+    never switches inside the sweep."""
+    found = spice.run(front_deck(sizes, process, temp, vref, res, m2_shift), folder, name="front",
+                      may_fail=FRONT_FIGURES, gmin_may_fail=True)
+    return {name: found.get(name) for name in FRONT_FIGURES}
+
+
+def lag_deck(sizes, process, temp, vref, level, rate, res="typ", cap="typ"):
+    """VH on a falling VDD ramp where VDD passes level, and VH at DC just above and below level."""
+    top, bottom = TOP, 1.0
+    start = 10e-6
+    end = start + (top - bottom) / rate
+    return f"""porbod VH lag at {process} {temp} C, {rate / 1e3:g} V/ms
+{chr(10).join(kit.model_lines(process, res, cap))}
+.temp {temp}
+{circuit.front(sizes)}
+vsup vdd 0 dc {level} pwl(0 {top} {start:.6g} {top} {end:.6g} {bottom})
+vref vref 0 {vref}
+vcode1 code1 0 0
+vcode0 code0 0 0
+xdut vdd 0 vref code1 code0 pob bob porbod_front
+.option reltol=1e-5
+.control
+tran 0.05u {end:.6g} 0 0.05u
+meas tran t_level when v(vdd)={level} fall=1
+meas tran vh_ramp find v(xdut.vh) at=t_level
+destroy all
+dc vsup {level - 0.01} {level + 0.01} 0.02
+let vh_low = v(xdut.vh)[0]
+let vh_high = v(xdut.vh)[1]
+print vh_low vh_high
+.endc
+.end
+"""
+
+
+def vh_lag(sizes, folder, process, temp, vref, level, rate, res="typ", cap="typ"):
+    """Lag of VH on a falling ramp in volts of VDD: how far VDD has fallen past level by the time
+    VH reaches its DC value at level."""
+    found = spice.run(lag_deck(sizes, process, temp, vref, level, rate, res, cap), folder, name="lag",
+                      expect=("vh_ramp", "vh_low", "vh_high"))
+    slope = (found["vh_high"] - found["vh_low"]) / 0.02
+    if slope <= 0:
+        raise CheckError(f"VH does not rise with VDD at {level} V ({slope:.3g} V/V)")
+    return (found["vh_ramp"] - (found["vh_low"] + found["vh_high"]) / 2) / slope

@@ -190,10 +190,34 @@ def devices(sizes):
     return out
 
 
+FRONT_PORTS = ["VDD", "VSS", "VREF", "CODE1", "CODE0", "pob", "bob"]
+
+
+def front(sizes, m2_shift=0.0):
+    """The detector, both triggers and the code decode of porbod as the subcircuit porbod_front, with
+    the trigger outputs as ports, the detector on and the mask off. A source of m2_shift volts between
+    the drain and the gate of M2 raises its threshold by that much."""
+    tied = {"pde": "VSS", "blk": "VSS"}
+    kept = [device for device in devices(sizes)
+            if device.group in ("detector", "por", "bod") or device.name.startswith(("XCN", "XCI"))]
+    for device in kept:
+        device.nets = {key: tied.get(net, net) for key, net in device.nets.items()}
+        if device.name == "M2":
+            device.nets["g"] = "vm_gate"
+    body = spice_lines(kept)
+    return "\n".join([".subckt porbod_front " + " ".join(FRONT_PORTS), *body,
+                      f"VSHIFT vm vm_gate {m2_shift:g}", ".ends porbod_front"]) + "\n"
+
+
 def spice(sizes):
     """The porbod subcircuit written straight from the device list, for the sizer's own runs."""
-    lines = [".subckt porbod " + " ".join(PORTS)]
-    for device in devices(sizes):
+    lines = [".subckt porbod " + " ".join(PORTS), *spice_lines(devices(sizes)), ".ends porbod"]
+    return "\n".join(lines) + "\n"
+
+
+def spice_lines(items):
+    lines = []
+    for device in items:
         nets = " ".join(device.terminals())
         if device.kind == "res":
             lines.append(f"X{device.name} {nets} {device.model} L={device.l:g}")
@@ -204,5 +228,4 @@ def spice(sizes):
             area, perimeter, squares = device.w * 0.29, 2 * (device.w + 0.29), 0.29 / device.w
             lines.append(f"X{device.name} {nets} {device.model} W={device.w:g} L={device.l:g} nf=1 "
                          f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g} nrd={squares:g} nrs={squares:g}")
-    lines.append(".ends porbod")
-    return "\n".join(lines) + "\n"
+    return lines

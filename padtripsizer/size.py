@@ -42,8 +42,9 @@ BRACKETS = {"por": (0.42, 4.0), "b": (0.42, 4.0), "c": (0.42, 16.0), "hold": (0.
 
 # code 11 is trimmed by the length of the hold's pull-down, so the base composite is drawn
 # at the longest length and narrow enough that its own code-11 trip lies under the hold;
-# set by the trigger, code 11 asserts far too late on the 23 V/ms fall
-BASE_WIDTH = 0.6
+# set by the trigger, code 11 asserts far too late on the 23 V/ms fall. It stays at twice
+# the least width, so that the planted fault at half its width is still a legal device
+BASE_WIDTH = 0.84
 BASE_LENGTH = 20.0
 SWITCHED_LENGTH = 20.0
 VL_TAP = 0.65
@@ -176,13 +177,19 @@ class Model:
     1.2 with Kirchhoff's law, the triggers from 1.3 to 1.5, and the power-up hold, which resets
     the latch while VH is under the threshold of its inverter."""
 
-    def __init__(self, sizes, fits, process, temp, vref, res="typ"):
+    def __init__(self, sizes, fits, process, temp, vref, res="typ", m2_shift=0.0, shifts=(0.0, 0.0)):
         self.ut = equations.thermal_voltage(temp)
         self.vref = vref
         self.sizes = sizes
         nfits, pfits = corner_fits(fits, "nmos", process, temp), corner_fits(fits, "pmos", process, temp)
-        self.nmos = lambda w, l, count=1: (geometry_fit(nfits, w, l), w / (l * count))
-        self.pmos = lambda w, l, count=1: (geometry_fit(pfits, w, l), w / (l * count))
+
+        # shifts moves the threshold of every nmos and every pmos, for the coefficients of the report
+        def device(table, shift):
+            def make(w, l, count=1):
+                found = geometry_fit(table, w, l)
+                return (dict(found, vth=found["vth"] + shift) if shift else found), w / (l * count)
+            return make
+        self.nmos, self.pmos = device(nfits, shifts[0]), device(pfits, shifts[1])
         try:
             passive = fits["res"][res][str(int(temp))]
         except KeyError:
@@ -192,7 +199,8 @@ class Model:
         self.r0, self.r1b = ohms(det["r0_l"]), ohms(det["r1b_l"])
         self.r1 = ohms(det["r1a_l"]) + self.r1b
         self.m1 = self.pmos(det["w1"], det["l1"])
-        self.m2 = self.nmos(det["w2"], det["l2"])
+        m2_fit, m2_ratio = self.nmos(det["w2"], det["l2"])
+        self.m2 = (dict(m2_fit, vth=m2_fit["vth"] + m2_shift), m2_ratio)
         self.solved, self.found, self.slopes = {}, {}, {}
 
     def vm_of(self, current):
@@ -308,33 +316,160 @@ class Model:
         return current + triggers + crowbar
 
 
+MODELS = {}
+
+
+def corner_model(sizes, fits, process, temp, vref, res="typ"):
+    """The Model of these sizes at one corner, kept, so that the corner table, the measured margins and
+    the supply current of the same sizes solve each corner once. The models hold their own copy of
+    the sizes, so a caller that changes its sizes afterwards gets a new model."""
+    key = (json.dumps(sizes, sort_keys=True), id(fits), process, temp, vref, res)
+    if key not in MODELS:
+        if len(MODELS) > 4 * len(CORNERS):
+            MODELS.clear()
+        MODELS[key] = (fits, Model(copy.deepcopy(sizes), fits, process, temp, vref, res))
+    return MODELS[key][1]
+
+
 def predict(sizes, fits, process, temp, vref, res="typ"):
     """Levels in VDD by the equations at one corner."""
-    return Model(sizes, fits, process, temp, vref, res).levels()[0]
+    return dict(corner_model(sizes, fits, process, temp, vref, res).levels()[0])
+
+
+CORNERS = [(process, temp, vref, res) for process in kit.PROCESSES for temp in TEMPS
+           for vref in VREF_ENDS for res in ("low", "high")]
 
 
 def corner_table(sizes, fits):
     """Predicted levels at every process, temperature, VREF end and resistor extreme."""
-    rows = []
-    for process in kit.PROCESSES:
-        for temp in TEMPS:
-            for vref in VREF_ENDS:
-                for res in ("low", "high"):
-                    rows.append(((process, temp, vref, res), predict(sizes, fits, process, temp, vref, res)))
-    return rows
+    return [(corner, predict(sizes, fits, *corner)) for corner in CORNERS]
 
 
 def worst_supply(sizes, fits):
     """Highest predicted static current at SUPPLY_VDD over the codes and the corners of the
     corner table, with its corner as (process, temp, vref, res, code)."""
     found = []
-    for process in kit.PROCESSES:
-        for temp in TEMPS:
-            for vref in VREF_ENDS:
-                for res in ("low", "high"):
-                    model = Model(sizes, fits, process, temp, vref, res)
-                    found += [(model.supply_current(SUPPLY_VDD, code), (process, temp, vref, res, code)) for code in CODES]
+    for corner in CORNERS:
+        model = corner_model(sizes, fits, *corner)
+        found += [(model.supply_current(SUPPLY_VDD, code), (*corner, code)) for code in CODES]
     return max(found)
+
+
+FAST_RAMP = 23e3
+CAPS = ("low", "high")
+RISING = {"por_release": True, "bod00": False, "bod10": False, "bod11": False}
+AIM_TOLERANCE = 0.005
+AIM_STEP = 0.06
+
+
+def level_name(key):
+    return "release" if key == "por_release" else key
+
+
+def ct_farads(sizes, fits, cap, temp):
+    det = sizes["detector"]
+    try:
+        mim = fits["mim"][cap][str(int(temp))]
+    except KeyError:
+        raise SizeError(f"no MiM fit for corner {cap} at {temp} C in the fits") from None
+    return mim["area"] * det["ct_w"] * det["ct_l"] + mim["perimeter"] * 2.0 * (det["ct_w"] + det["ct_l"])
+
+
+def time_constant(model, vdd, farads):
+    """CT times the resistance from VH down to VSS at one VDD: R1 in series with the small-signal
+    resistance of the diode M2. M1 is a current source to VH, so it adds nothing."""
+    current = max(model.nodes(vdd)[0], 1e-12)
+    step = 0.01 * current
+    diode = (model.vm_of(current + step) - model.vm_of(current - step)) / (2.0 * step)
+    return farads * (model.r1 + diode)
+
+
+def measured_table(sizes, fits):
+    """Each level as the fast ramp will measure it: the DC level at every corner of CORNERS moved by
+    the lag of VH at 23 V/ms, for the low and the high MiM corner, up for a rising level and down for
+    a falling one. Rows are ((process, temp, vref, res, cap), {key: level}, {key: lag})."""
+    rows = []
+    for corner in CORNERS:
+        model = corner_model(sizes, fits, *corner)
+        found = model.levels()[0]
+        for cap in CAPS:
+            farads = ct_farads(sizes, fits, cap, corner[1])
+            moved, lags = {}, {}
+            for key, rising in RISING.items():
+                value = found[level_name(key)]
+                if value is None:
+                    moved[key] = lags[key] = None
+                    continue
+                lags[key] = FAST_RAMP * time_constant(model, value, farads)
+                moved[key] = value + lags[key] if rising else value - lags[key]
+            rows.append(((*corner, cap), moved, lags))
+    return rows
+
+
+def worst_margins(rows, offsets=None):
+    """Per level: (worst margin to its window, its value, its corner), the lowest and the highest
+    value, each value moved by the level's offset where offsets gives one; a level that the
+    equations do not find counts as an infinitely bad margin."""
+    out = {}
+    for key, (low, high) in WINDOWS.items():
+        worst, values = None, []
+        for corner, moved, _ in rows:
+            value = moved[key]
+            if value is not None and offsets:
+                value += offsets.get(key, 0.0)
+            margin = -math.inf if value is None else min(value - low, high - value)
+            if worst is None or margin < worst[0]:
+                worst = (margin, value, corner)
+            if value is not None:
+                values.append(value)
+        out[key] = {"worst": worst, "lowest": min(values, default=None), "highest": max(values, default=None)}
+    return out
+
+
+def centred_aims(aims, margins):
+    """Aims moved so that the measured spread of each level sits in the middle of its window, then
+    pulled apart where two neighbouring levels come closer than AIM_STEP."""
+    moved = dict(aims)
+    for key, (low, high) in WINDOWS.items():
+        lowest, highest = margins[key]["lowest"], margins[key]["highest"]
+        if lowest is None:
+            continue
+        moved[key] = aims[key] + ((high - highest) - (lowest - low)) / 2.0
+    order = ("por_release", "bod00", "bod10", "bod11")
+    for upper, lower in zip(order, order[1:]):
+        short = AIM_STEP - (moved[upper] - moved[lower])
+        if short > 0:
+            moved[upper] += short / 2.0
+            moved[lower] -= short / 2.0
+    return {key: round(value, 4) for key, value in moved.items()}
+
+
+def coefficients(sizes, fits, process="tt", temp=50, vref=1.0):
+    """Per level, from the equations at one corner: G.a from the gain of VREF, 1/(1 - G.a); c_n, the
+    shift of the level per volt of the threshold of M2 alone; nmos and pmos, its shift per volt of
+    the threshold of every nmos or every pmos; and the temperature slope from -40 to 125 C."""
+    def levels(temp=temp, vref=vref, **shift):
+        return Model(sizes, fits, process, temp, vref, **shift).levels()[0]
+
+    delta, shift = 0.02, 0.01
+    runs = [levels(vref=vref + delta), levels(vref=vref - delta),
+            levels(m2_shift=shift), levels(m2_shift=-shift),
+            levels(shifts=(shift, 0.0)), levels(shifts=(-shift, 0.0)),
+            levels(shifts=(0.0, shift)), levels(shifts=(0.0, -shift)),
+            levels(temp=TEMPS[-1]), levels(temp=TEMPS[0])]
+    out = {}
+    for key in WINDOWS:
+        values = [run[level_name(key)] for run in runs]
+        if None in values:
+            out[key] = None
+            continue
+        gain = (values[0] - values[1]) / (2 * delta)
+        out[key] = {"ga": 1.0 - 1.0 / gain if gain else math.nan,
+                    "c_n": (values[2] - values[3]) / (2 * shift),
+                    "nmos": (values[4] - values[5]) / (2 * shift),
+                    "pmos": (values[6] - values[7]) / (2 * shift),
+                    "slope": (values[8] - values[9]) / (TEMPS[-1] - TEMPS[0])}
+    return out
 
 
 def supply_corner(where):
@@ -342,7 +477,7 @@ def supply_corner(where):
     return f"{process}, {temp} C, VREF {vref} V, R {res}, code {code}"
 
 
-def violations(sizes, fits, target):
+def violations(sizes, fits, target, on_target=True):
     """The constraints of the sizing at the target's corner, each as (name, amount in V), and the
     supply current over every corner, weighed as volts; an amount above zero breaks the constraint."""
     corner, levels = target["corner"], target["levels"]
@@ -357,7 +492,8 @@ def violations(sizes, fits, target):
             continue
         out.append((f"{key} window", max(low + MARGIN - value, value - high + MARGIN)))
         # a size held at the edge of its bracket leaves its level off the target
-        out.append((f"{key} on target", abs(value - levels[key]) - ON_TARGET))
+        if on_target:
+            out.append((f"{key} on target", abs(value - levels[key]) - ON_TARGET))
     order = [found[key] for key in ("release", "bod00", "bod10", "bod11")]
     if None not in order:
         for (upper, lower), (a, b) in zip(zip(order, order[1:]), zip(("release", "bod00", "bod10"), ("bod00", "bod10", "bod11"))):
@@ -568,22 +704,53 @@ def size(target, folder, fits=None):
     for tag, width in (("b", 0.42), ("c", 1.5)):
         set_composite(tag, SWITCHED_LENGTH)(sizes, width)
     length, area, sizes = choose_length(sizes, fits, target)
+    trim_all(sizes, target, folder, length, levels)
 
-    # the release first, so that every trim run releases; the switched composites
-    # set codes 10 and 00, and the release is trimmed again last, because the bod
-    # trigger's rising trip can hold it back
-    trim(sizes, target, folder, set_por, BRACKETS["por"], "00", "release", levels["por_release"], rising=False)
-    trim(sizes, target, folder, set_composite("b", length), bracket("b", length), "10", "assert", levels["bod10"], rising=True)
-    trim(sizes, target, folder, set_composite("c", length), bracket("c", length), "00", "assert", levels["bod00"], rising=True)
-    trim(sizes, target, folder, set_hold, BRACKETS["hold"], "11", "assert", levels["bod11"], rising=True)
-    trim(sizes, target, folder, set_por, BRACKETS["por"], "00", "release", levels["por_release"], rising=False)
-
+    # the equations run low or high against ngspice by an amount of their own for each
+    # level, so the measured spread is taken with that offset at the target's corner; the
+    # aims centre it in the window, and the trims run again where an aim moved
     simulated = {code: simulate(sizes, target, code, folder) for code in CODES}
+    offsets = equation_offsets(sizes, fits, target, simulated)
+    aims = centred_aims(levels, worst_margins(measured_table(sizes, fits), offsets))
+    if max(abs(aims[key] - levels[key]) for key in levels) > AIM_TOLERANCE:
+        aimed = copy.deepcopy(sizes)
+        trim_all(aimed, target, folder, length, aims)
+        broken, _ = violations(aimed, fits, dict(target, levels=aims), on_target=False)
+        if max(amount for _, amount in broken) <= 0:
+            sizes = aimed
+            simulated = {code: simulate(sizes, target, code, folder) for code in CODES}
+            offsets = equation_offsets(sizes, fits, target, simulated)
+        else:
+            aims = dict(levels)
+
     predicted = predict(sizes, fits, corner["process"], corner["temp"], corner["vref"])
     predicted["area"] = area
     predicted["length"] = length
+    predicted["aims"] = aims
+    predicted["offsets"] = offsets
     predicted["supply"], predicted["supply_corner"] = worst_supply(sizes, fits)
     return sizes, simulated, predicted, devices
+
+
+def trim_all(sizes, target, folder, length, aims):
+    """The trims in ngspice at the target's corner towards the aims.
+    The release first, so that every trim run releases; the switched composites set codes 10 and 00,
+    and the release is trimmed again last, because the bod trigger's rising trip can hold it back."""
+    trim(sizes, target, folder, set_por, BRACKETS["por"], "00", "release", aims["por_release"], rising=False)
+    trim(sizes, target, folder, set_composite("b", length), bracket("b", length), "10", "assert", aims["bod10"], rising=True)
+    trim(sizes, target, folder, set_composite("c", length), bracket("c", length), "00", "assert", aims["bod00"], rising=True)
+    trim(sizes, target, folder, set_hold, BRACKETS["hold"], "11", "assert", aims["bod11"], rising=True)
+    trim(sizes, target, folder, set_por, BRACKETS["por"], "00", "release", aims["por_release"], rising=False)
+
+
+def equation_offsets(sizes, fits, target, simulated):
+    """ngspice minus the equations for each level at the target's corner; a level that either misses is 0."""
+    corner = target["corner"]
+    predicted = predict(sizes, fits, corner["process"], corner["temp"], corner["vref"])
+    measured = {"por_release": simulated["00"]["release"]}
+    measured.update({f"bod{code}": simulated[code]["assert"] for code in CODES})
+    return {key: (0.0 if None in (measured[key], predicted[level_name(key)]) else measured[key] - predicted[level_name(key)])
+            for key in WINDOWS}
 
 
 def corner_summary(sizes, fits):
@@ -617,12 +784,17 @@ def report(target_path, sizes, simulated, predicted, devices, target, fits=None)
              f"from {target['timing']['ramp_v_per_ms']} V/ms ramps of the schematic in ngspice, which trim the widths.", "",
              f"Square-law figures of the detector sizing: K'n {devices.kn * 1e6:.1f} uA/V2, Vtn {devices.vtn:.3f} V, "
              f"K'p {devices.kp * 1e6:.1f} uA/V2, |Vtp| {devices.vtp:.3f} V.", "",
-             "| Level | Target | Equations | ngspice |", "|---|---|---|---|"]
+             "The aim is the level at the target's corner that centres the measured spread of the level in "
+             "its window (the table of measured margins below), and the trims aim at it. Where the centred "
+             "sizes would break a constraint, the target stays the aim.", "",
+             "| Level | Target | Aim | Equations | ngspice |", "|---|---|---|---|---|"]
     def show(value):
         return "none" if value is None else f"{value:.3f}"
+    aims = predicted.get("aims", target["levels"])
     for label, key, eq, sim in rows:
         goal = f"{target['levels'][key]:.3f}" if key else ""
-        lines.append(f"| {label} | {goal} | {show(eq)} | {show(sim)} |")
+        aimed = f"{aims[key]:.3f}" if key else ""
+        lines.append(f"| {label} | {goal} | {aimed} | {show(eq)} | {show(sim)} |")
     lines += ["", f"By the equations the power-up hold resets the latch below {show(predicted['hold'])} V, and the "
               f"BOD trigger alone would assert code 11 at {show(predicted['trip11'])} V. M1 carries "
               f"{TURN_ON_CURRENT * 1e9:.0f} nA at {show(predicted['turn_on'])} V.", "",
@@ -637,7 +809,40 @@ def report(target_path, sizes, simulated, predicted, devices, target, fits=None)
         lines += ["", "Predicted levels over the five processes, -40, 50 and 125 C, VREF 0.98 and 1.02 V and the "
                   "low and high resistor corners, against the specification's windows:", ""]
         lines += corner_summary(sizes, fits)
+        lines += ["", f"Measured margins by the equations: each level at the same 60 corners, moved by the lag of VH "
+                  f"on the {FAST_RAMP / 1e3:g} V/ms ramp (CT at its low and high corner, R1 and the diode M2), up "
+                  f"for the release and down for the brown-out levels, 120 values a level. G.a comes from the gain "
+                  f"of VREF into the level, 1/(1 - G.a). The M2 term is the shift of the level per volt of the "
+                  f"threshold of M2 (c_N with that gain), and the NMOS and PMOS terms the shift per volt of the "
+                  f"threshold of every device of that kind, triggers included, all at tt, 50 C, VREF 1.0 V; the slope runs from -40 to 125 C at tt. VL is "
+                  f"the tap of R1, so there is no divider term. Every value carries the level's offset, ngspice less "
+                  f"the equations at the target's corner ({offset_text(predicted.get('offsets'))}).", ""]
+        lines += margin_summary(sizes, fits, predicted.get("offsets"))
     return "\n".join(lines) + "\n"
+
+
+def offset_text(offsets):
+    if not offsets:
+        return "none taken"
+    return ", ".join(f"{key} {value * 1e3:+.0f} mV" for key, value in offsets.items())
+
+
+def margin_summary(sizes, fits, offsets=None):
+    margins = worst_margins(measured_table(sizes, fits), offsets)
+    found = coefficients(sizes, fits)
+    lines = ["| Level | Lowest | Highest | Worst margin | Worst corner | G.a | M2 term | NMOS term | PMOS term | Slope (mV/K) |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for key in WINDOWS:
+        item, terms = margins[key], found[key]
+        margin, value, where = item["worst"]
+        label = "no level" if value is None else f"{margin * 1e3:+.0f} mV"
+        corner = f"{where[0]} {where[1]} C, VREF {where[2]}, R {where[3]}, C {where[4]}"
+        spread = [("none" if item[side] is None else f"{item[side]:.3f}") for side in ("lowest", "highest")]
+        coefficients_text = ["none"] * 5 if terms is None else [
+            f"{terms['ga']:.2f}", f"{terms['c_n']:+.2f}", f"{terms['nmos']:+.2f}", f"{terms['pmos']:+.2f}",
+            f"{terms['slope'] * 1e3:+.2f}"]
+        lines.append(f"| {key} | {spread[0]} | {spread[1]} | {label} | {corner} | " + " | ".join(coefficients_text) + " |")
+    return lines
 
 
 def main(argv=None):

@@ -19,7 +19,7 @@ make test
 
 ## Sizing
 
-`padtripsizer size designs/porbod/target.toml` (`make size`) sizes porbod for the levels of its target. The detector follows equations 1.1 and 1.2 of the thesis. The trigger trips come from equations 1.3 to 1.5, taken over weak and strong inversion with the device fits in fits/porbod.json. optuna picks the length of the switched composites that gives the least drawn area, using the cost model of the layout, and scipy solves the widths for the target levels. ngspice then trims the POR input pair, the switched composites and the hold's pull-down on 2.3 V/ms ramps at the target's corner. The report, designs/porbod/size-report.md, gives the levels by the equations and by ngspice, the predicted and drawn area, and the predicted levels over every corner. The supply current at 3.6 V is a constraint too: the equations give it over every corner and code, and it must stay within the target's `supply_ua` (15 uA, the specification's limit, when the target leaves it out). A target whose constraints cannot be met ends with an error that names the binding constraint.
+`padtripsizer size designs/porbod/target.toml` (`make size`) sizes porbod for the levels of its target. The detector follows equations 1.1 and 1.2 of the thesis. The trigger trips come from equations 1.3 to 1.5, taken over weak and strong inversion with the device fits in fits/porbod.json. optuna picks the length of the switched composites that gives the least drawn area, using the cost model of the layout, and scipy solves the widths for the target levels. ngspice then trims the POR input pair, the switched composites and the hold's pull-down on 2.3 V/ms ramps at the target's corner. The sizer then predicts every level as the fast ramp will measure it, the DC level at 60 corners moved by the lag of VH at both MiM corners, corrected by the difference between ngspice and the equations at the target's corner, and trims once more so that each level's spread sits in the middle of its window (the aim). Sizing the default target took 5 min 16 s (`make size`, one core). The report, designs/porbod/size-report.md, gives the target, the aim and the levels by the equations and by ngspice, the predicted and drawn area, the predicted levels over every corner, and for each level its worst measured margin with its corner, G.a, the shift per volt of the threshold of M2, of every NMOS and of every PMOS, and the temperature slope. The supply current at 3.6 V is a constraint too: the equations give it over every corner and code, and it must stay within the target's `supply_ua` (15 uA, the specification's limit, when the target leaves it out). A target whose constraints cannot be met ends with an error that names the binding constraint.
 
 `padtripsizer fit` (`make fit`) rewrites fits/porbod.json from ngspice sweeps of the kit's devices. `padtripsizer cases` writes the 20 targets of the accuracy study to tests/cases, and `padtripsizer check tests/cases` (`make check`) sizes each of them and compares the predicted levels with DC sweeps in ngspice. The cases testbench of the sign-off runs that check for the row sizing_accuracy.
 
