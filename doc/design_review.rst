@@ -299,6 +299,16 @@ VL"), and it was not taken.
        measured spread (attempt 7). The divider of the plan widened the spread with the present BOD
        trigger, whose falling trip follows its input pair's NMOS threshold.
      - the whole run of attempt 7 (rows por_* and bod*); designs/porbod/size-report.md.
+   * - T
+     - The plan's table gives the BOD falling trip no NMOS term, as equation 1.4 has it. With 5 V
+       devices the input pair is still on at the trip, which carries 0.82 of the NMOS shift in the
+       scratch trigger sweeps of attempt 7.
+     - high
+     - VL stays the tap of R1, whose VGS2 cancels most of that term. An equation-1.4 trigger cannot
+       serve codes 00 and 11 with one VL ("porbod over the corners", section "Why the divider is not
+       built").
+     - designs/porbod/size-report.md (M2 and NMOS terms of each level); no test of the trigger's own
+       share, listed in tests/misses.md.
    * - 12
      - A divider of NMOS diodes alone keeps c_N near -G.
      - critical

@@ -375,8 +375,31 @@ VSG, about 1.45 V at tt with a whole VSG, while the BOD trigger's falling trip a
 cannot exceed VDD - |VTP|, about 1.0 V at 1.9 V. A BOD input pair of 0.42 by 20 um, which leaves the
 trip to the pull-up ratio as equation 1.4 has it, was swept as well: its code-00 trip still rose
 128 mV from sf to fs at 2.5 V, and with the divider it no longer switched inside the sweep at most
-corners. A divider pays only together with a BOD trigger whose falling trip follows the pull-up ratio
-and a detector resized around it, which is the next attempt.
+corners.
+
+Why the divider is not built
+----------------------------
+
+A divider pays only together with a BOD trigger whose falling trip follows the pull-up ratio, and with
+5 V devices that trigger cannot serve all three codes. Equation 1.4 holds only while the input pair
+is off at the falling trip. That trip carries no NMOS threshold, so at the code-00 level it must lie
+under the lowest threshold of the corners, about 0.45 V at ff, 125 C (0.507 V of VGS2 at 1 uA in the
+architecture's table, less the weak inversion that the pair still passes), and it does so at every
+corner. The same trigger's rising trip, equation 1.3, lies above the threshold of its own corner,
+about 0.9 V at fs, -40 C, and must be crossed below the POR release. At that corner VL therefore has to
+rise by some 0.45 V between the code-00 level and the release, 0.35 V of VDD apart at the targets,
+which needs a slope above 1.3 V/V. With that slope, VL at the code-11 level, 0.5 V of VDD
+lower than code 00, lies near or under 0 V, so code 11 would fall onto the turn-on of M1, which itself
+spreads from 1.6 to 2.15 V. A shallower slope leaves code 00 on the input pair's threshold, which is
+the present trigger with VGS2 taken out of VL.
+
+The thesis meets the same limit ("On-chip power supply voltage level monitoring circuit", section 1.3,
+Schmitt trigger design). Its preliminary design used thick-oxide devices, whose threshold restricted
+the BOD levels, and its Schmitt trigger of figure 6 uses thin-oxide devices. This block is built of
+nfet_g5v0d10v5 and pfet_g5v0d10v5 only, so the trigger's falling trip keeps its NMOS term, and the tap
+of R1, whose VGS2 cancels most of that term, stays. The NMOS and PMOS terms that remain (size report)
+and the cold trips of the BOD trigger set the spread of the brown-out rows, which stay pending with
+their figures.
 
 Where the hold and the triggers set the levels
 ----------------------------------------------

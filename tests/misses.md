@@ -8,3 +8,4 @@ a change that mends them shows up as an unexpected pass.
 | tests/test_layout.py::test_area_never_shrinks_with_a_larger_capacitor | `make test` on tests/cases/layout/sizes-issue8.json, the sizes of revision eb55908 | With every other size kept, plates of 5, 10 and 15 um draw 3579.8 um2, 20 um 3629.6 um2, 22 to 30 um 3598.1 um2, 35 um 3548.6 um2 and 40 um 3598.1 um2. The plate's width sets where its top-plate tab comes down in the channel, and that moves a met2 crossing of the NMOS rows. The area search keeps the floorplan of least area for each plate, but does not try the crossing columns that a different tab position would free. The present sizes show it too (5 um 3712.0 um2, 30 um 3739.5 um2, 40 um 3703.2 um2). |
 | tests/test_spread.py::test_temperature_slope_of_code_11_matches_ngspice | `make test` on the sizes of attempt 7 | The BOD trigger's own code-11 trip (detector and triggers alone, DC) falls by 2.37 mV/K from -40 to 125 C at tt in ngspice and by 0.55 mV/K by the equations. In ngspice the trips of all three codes rise in the cold and nearly meet (2.421, 2.406 and 2.339 V at tt, -40 C, against 2.414, 2.189 and 1.943 V at 50 C), while the equations keep the codes apart (2.307, 2.130 and 1.878 V at -40 C). The composites' fits do not follow the trigger that far into weak inversion. |
 | finding 13 of the detector review (no test) | not built | The divider's current at 3.6 V, ff, 125 C and its lag on a 23 V/ms fall have no test, because VL is still the tap of R1: the MOS divider that was tried widened the level spread with this BOD trigger and was not taken ("porbod over the corners", attempt 7). |
+| finding T of the detector review (no test) | not built | The BOD trigger's own share of the NMOS threshold (0.82 in the scratch sweeps of attempt 7) has no test of its own. The size report gives it only inside the NMOS term of each level, and tests/test_spread.py checks the M2 term alone. |
