@@ -49,8 +49,12 @@ test: $(STAMP)
 cases: $(STAMP)
 	$(PADTRIP) cases
 
+# the table and the misses are committed beside the targets
 check: $(STAMP)
 	$(PADTRIP) check tests/cases --out build/check
+	cp build/check/check.md build/check/misses.md tests/cases/
+	rm -f tests/cases/case01-sizes.json
+	if [ -f build/check/case01/sizes.json ]; then cp build/check/case01/sizes.json tests/cases/case01-sizes.json; fi
 
 m1-turnon: $(STAMP)
 	$(PY) benches/porbod/m1_turnon.py build/study/m1

@@ -162,3 +162,16 @@ builds. At tt, 50 C, VREF 1.0 V the equations put the trigger's own code-11 trip
 sizer (2.3 V/ms ramp of the schematic in ngspice) asserts code 11 at 1.903 V with and without the
 fault. The fault therefore stays in signoff/pending with a shift of 0 mV at the row's corner; the
 design is not moved towards a window edge to catch it.
+
+Attempt 8 takes the BOD input pair from a fit of its own drawn size (1.5 by 1 um) instead of the
+0.42 um device, whose threshold is 32 mV lower. The equations now put the trigger's own code-11 trip
+at 1.925 V, close to the 1.929 V of the DC sweep of attempt 7, and at 1.844 V with the fault (-81 mV).
+The hold still sets code 11 at 1.934 V in both, and the sizer's trim deck asserts code 11 at 1.908 V
+with and without the fault (runs of the sizer's full slow deck on the sizes of attempt 8). The fault
+stays in signoff/pending with a shift of 0 mV at the row's corner.
+
+On a ramp the hold sets code 11, while a DC sweep of the same block asserts it on the trigger's own
+trip, because the weak base composite lags the 2.3 V/ms fall. The base composite at its least size
+therefore sets the lowest code-11 level that the sizer can serve (1.90 V at tt, 50 C, see the README),
+and a longer base composite costs about 60 um2 of drawn area per micrometre of length, which the area
+limit does not leave.

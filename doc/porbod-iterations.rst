@@ -59,7 +59,12 @@ Attempts
    a legal device, and with the levels aimed by ``padtripsizer size`` so that the measured spread of
    each one sits in the middle of its window (aims 2.707, 2.409, 2.177 and 1.903 V at tt, 50 C for
    targets of 2.75, 2.40, 2.15 and 1.90 V). VL is still the tap of R1, because the MOS divider of the
-   section below widened the spread with this BOD trigger. This is the present design.
+   section below widened the spread with this BOD trigger.
+8. As attempt 7, sized again after the equations took the BOD input pair from a fit of its own drawn
+   size (1.5 by 1 um) instead of the 0.42 um device, whose threshold is 32 mV lower. The centred aims
+   now move no level more than 30 mV from its target, and the brown-out aims go halfway back where the
+   centred sizes would break the supply current, which they did (aims 2.720, 2.415, 2.165 and 1.909 V).
+   The switched composites are 4 um long and the block draws 3819 um2. This is the present design.
 
 Attempt 4 was found with the equations. With the fitted devices, ``padtripsizer size`` predicts the levels
 at 60 corners in about 25 s, so one size at a time was varied around attempt 3 (VL tap, input pair, base
@@ -106,6 +111,7 @@ reordered NOR neither does.
      - Attempt 5
      - Attempt 6
      - Attempt 7
+     - Attempt 8
    * - por_fast
      - 3.034 V, sf_rh_ch 125 C 1.02 (54)
      - 3.035 V, sf_rh_ch 125 C 1.02 (56)
@@ -114,6 +120,7 @@ reordered NOR neither does.
      - 3.033 V, sf_rh_ch -40 C 1.02 (54)
      - 3.130 V, sf_rh_ch 125 C 1.02 (90)
      - 3.065 V, sf_rh_ch 125 C 1.02 (53)
+     - 3.080 V, sf_rh_ch 125 C 1.02 (65)
    * - por_slow
      - 3.300 V, ff_rl_cl -40 C 0.98 (20)
      - 2.991 V, sf_rh_ch 125 C 1.02 (14)
@@ -122,6 +129,7 @@ reordered NOR neither does.
      - 2.401 V, fs_rl_cl 50 C 0.98 (41)
      - 3.068 V, sf_rh_ch 125 C 1.02 (51)
      - 2.427 V, fs_rl_cl -40 C 0.98 (43)
+     - 2.429 V, fs_rl_cl -40 C 0.98 (42)
    * - bod00_fast
      - 1.932 V, ff_rl_ch -40 C 0.98 (49)
      - 2.032 V, ff_rl_ch -40 C 0.98 (45)
@@ -130,6 +138,7 @@ reordered NOR neither does.
      - 2.148 V, fs_rl_ch -40 C 0.98 (9)
      - 2.131 V, fs_rl_ch -40 C 0.98 (8)
      - 2.142 V, ff_rl_ch -40 C 0.98 (8)
+     - 2.143 V, ff_rl_ch -40 C 0.98 (8)
    * - bod00_slow
      - 2.765 V, ss_rh_cl 125 C 1.02 (52)
      - 2.704 V, ss_rh_cl 125 C 1.02 (47)
@@ -138,6 +147,7 @@ reordered NOR neither does.
      - met
      - met
      - 2.613 V, ss_rh_cl 125 C 1.02 (4)
+     - 2.622 V, ss_rh_cl 125 C 1.02 (2)
    * - bod10_fast
      - 1.679 V, fs_rl_ch -40 C 0.98 (23)
      - 1.641 V, fs_rl_ch -40 C 0.98 (22)
@@ -146,6 +156,7 @@ reordered NOR neither does.
      - 1.615 V, fs_rl_ch -40 C 0.98 (21)
      - 1.609 V, fs_rl_ch -40 C 0.98 (21)
      - 1.529 V, fs_rl_ch -40 C 0.98 (12)
+     - 1.656 V, fs_rl_ch -40 C 0.98 (14)
    * - bod10_slow
      - 1.853 V, ff_rl_ch 125 C 0.98 (26)
      - 1.855 V, ff_rl_ch 125 C 0.98 (22)
@@ -153,6 +164,7 @@ reordered NOR neither does.
      - met
      - 1.887 V, fs_rl_cl -40 C 0.98 (2)
      - 1.863 V, fs_rl_ch -40 C 0.98 (2)
+     - met
      - met
    * - bod11_fast
      - 2.211 V, sf_rh_cl -40 C 1.02 (17)
@@ -162,6 +174,7 @@ reordered NOR neither does.
      - 1.340 V, sf_rh_ch -40 C 0.98 (80)
      - 1.592 V, fs_rl_ch 125 C 0.98 (28)
      - 1.518 V, fs_rl_ch -40 C 0.98 (18)
+     - 1.629 V, fs_rl_ch 125 C 0.98 (12)
    * - bod11_slow
      - 2.251 V, sf_rh_cl -40 C 1.02 (29)
      - 2.251 V, sf_rh_cl -40 C 1.02 (29)
@@ -170,9 +183,11 @@ reordered NOR neither does.
      - 1.636 V, fs_rl_ch 125 C 0.98 (11)
      - 1.672 V, ff_rl_cl 125 C 0.98 (16)
      - 2.126 V, ss_rh_cl -40 C 1.02 (16)
+     - 2.131 V, ss_rh_cl -40 C 1.02 (16)
    * - step10_fast
      - 0.001 V, sf_rl_cl -40 C 1.02 (10)
      - -0.000 V, sf_rl_cl -40 C 0.98 (8)
+     - met
      - met
      - met
      - met
@@ -186,6 +201,7 @@ reordered NOR neither does.
      - met
      - met
      - met
+     - met
    * - step11_fast
      - -0.008 V, fs_rl_cl -40 C 0.98 (54)
      - -0.002 V, ff_rl_ch 50 C 0.98 (52)
@@ -194,6 +210,7 @@ reordered NOR neither does.
      - -0.052 V, fs_rh_ch -40 C 0.98 (4)
      - -0.024 V, fs_rh_ch -40 C 0.98 (4)
      - -0.005 V, fs_rl_cl -40 C 0.98 (3)
+     - -0.003 V, fs_rl_cl -40 C 0.98 (4)
    * - step11_slow
      - -0.000 V, ff_rh_ch -40 C 1.02 (51)
      - -0.001 V, ff_rl_ch -40 C 0.98 (48)
@@ -202,11 +219,13 @@ reordered NOR neither does.
      - met
      - 0.013 V, fs_rl_ch -40 C 0.98 (2)
      - met
+     - met
    * - iq00
      - met
      - met
      - met
      - 15.595 uA, ff_rl_cl 125 C 1.02 (4)
+     - met
      - met
      - met
      - met
@@ -218,6 +237,7 @@ reordered NOR neither does.
      - 131.590 us, fs_rh_cl -40 C 0.98 (4)
      - 131.283 us, fs_rh_cl -40 C 0.98 (4)
      - 128.1 us, fs_rh_ch -40 C 0.98 (2)
+     - met
    * - delay11
      - met
      - met
@@ -226,6 +246,7 @@ reordered NOR neither does.
      - 123.614 us, ss_rh_ch -40 C 0.98 (27)
      - 121.449 us, fs_rh_ch -40 C 0.98 (4)
      - 116.7 us, fs_rh_ch -40 C 0.98 (2)
+     - met
    * - pd_hold
      - -0.000 V/V, ss_rl_ch -40 C 1.02 (47)
      - -0.000 V/V, sf_rh_cl 50 C 1.02 (37)
@@ -233,6 +254,7 @@ reordered NOR neither does.
      - met
      - -0.000 V/V, sf_rh_cl 50 C 0.98 (1)
      - -0.000 V/V, tt_rl_cl -40 C 0.98 (5)
+     - met
      - met
    * - por_pd
      - 3.300 V, tt_rl_cl 50 C 1.02 (134)
@@ -242,6 +264,7 @@ reordered NOR neither does.
      - 3.033 V, sf_rh_ch -40 C 1.02 (30)
      - 3.130 V, sf_rh_ch 125 C 1.02 (55)
      - 3.3 V, no release, fs_rl_cl 125 C 0.98 (47)
+     - 3.3 V, fs 125 C and ss_rl -40 C, no release (52)
    * - por_fast_mc
      - 2.974 V, tt 125 C sample 23 (8)
      - met
@@ -250,6 +273,7 @@ reordered NOR neither does.
      - met
      - 3.088 V, tt 125 C sample 9 (19)
      - 2.998 V, tt 125 C sample 19 (8)
+     - 3.051 V, tt 125 C sample 4 (23)
    * - por_slow_mc
      - 2.534 V, tt 125 C sample 20 (1)
      - 2.344 V, tt 125 C sample 8 (1)
@@ -258,10 +282,12 @@ reordered NOR neither does.
      - 2.467 V, tt -40 C sample 16 (14)
      - 3.030 V, tt 125 C sample 9 (7)
      - 2.526 V, tt -40 C sample 9 (1)
+     - 2.993 V, tt 125 C sample 4 (10)
    * - bod10_fast_mc
      - met
      - met
      - 1.917 V, tt -40 C sample 28 (2)
+     - met
      - met
      - met
      - met
@@ -274,9 +300,11 @@ reordered NOR neither does.
      - 1.574 V, tt -40 C sample 4 (81)
      - 1.688 V, tt 125 C sample 30 (2)
      - met
+     - met
    * - bod11_slow_mc
      - 2.142 V, tt -40 C sample 6 (24)
      - 2.135 V, tt -40 C sample 3 (26)
+     - met
      - met
      - met
      - met
@@ -290,9 +318,11 @@ reordered NOR neither does.
      - met
      - met
      - met
+     - met
    * - step11_slow_mc
      - -0.000 V, tt -40 C sample 30 (17)
      - -0.000 V, tt -40 C sample 19 (11)
+     - met
      - met
      - met
      - met
@@ -306,6 +336,7 @@ reordered NOR neither does.
      - 121.882 us, tt -40 C sample 25 (20)
      - met
      - met
+     - met
    * - sizing_accuracy
      - not built
      - not built
@@ -314,6 +345,7 @@ reordered NOR neither does.
      - 3 cases, tt (1)
      - 2 cases, tt (1)
      - 0 cases, tt (1)
+     - 13 of 20
 
 Attempt 6 is kept. It is the first attempt that meets the supply current (iq00 at 14.26 uA at most,
 ff_rl_cl, 125 C) and brings every collapse with PD high back to a release. Against attempt 4 it loses
@@ -340,6 +372,22 @@ collapse circuit fires near 1.1 V of VDD and XCQ, its gate at 0.83 V, does not p
 schematic netlists of attempts 6 and 7 both reset and release at that corner. The parasitic behind it
 is not found yet. The faulted copy with half the base composite builds now, and the fault stays open
 (doc/porbod-code11.rst).
+
+Attempt 8 is kept. Its whole run (``make signoff`` on the work tree before the commit that brought it
+in, spec items in 2380 s, 40 min 22 s in all) meets delay10 and delay11, which attempt 7 missed at fs,
+-40 C, raises the lowest code-10 and code-11 levels on the fast fall (1.656 against 1.529 V and 1.629
+against 1.518 V) and brings bod00_slow down to two values outside. The release got worse (por_fast 65
+against 53 values outside, por_fast_mc 23 against 8, por_slow_mc 10 against 1), because its aim is
+2.720 V against 2.707 V in attempt 7: the centred aim was 2.707 V, and attempt 8 holds every aim within
+30 mV of its target. That hold is needed for the brown-out levels, whose spread the equations take
+from trips that are wrong in the cold, and the release does not need it, which is the next change.
+In that run the tt, -40 C mismatch sample 30 overflowed the kit's res_xhigh_po body expression in
+ngspice's first operating-point iteration, and every row of that sample gave no value. The
+configuration now starts the operating point with gmin stepping (spice option noopiter), which gave
+the same figures on the runs that converged either way. With that option alone sample 11 stalled its
+time step on the code-0 driver, and the benches' code drivers now have 1 kohm of output resistance;
+the mismatch table of ramp and iq then ran without an error (``signoff sim signoff/porbod.toml ramp iq
+--corner tt --samples 30``, the MC figures in the column above).
 
 The MOS divider for VL
 ----------------------

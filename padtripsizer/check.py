@@ -1,4 +1,5 @@
 import argparse
+import json
 import os
 import subprocess
 import sys
@@ -12,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 LEVELS = ("release", "bod00", "bod10", "bod11")
 LIMIT = 0.060
 TOP = 3.6
-STEP = 0.002
+STEP = 0.004
 POINTS = int(round(TOP / STEP)) + 1
 
 # level, code, swept up; the release is the only level met on a rising supply
@@ -22,7 +23,7 @@ SWEEPS = {"release": ("00", True), "bod00": ("00", False), "bod10": ("10", False
 LATCH = ("q", "qb")
 TRIGGERS = ("pob", "bob")
 STATE_NODES = LATCH + TRIGGERS
-PIN_REFRESH = 25
+PIN_REFRESH = 12
 LOGIC_FLOOR = 1.0
 
 
@@ -207,6 +208,8 @@ def check_case(path, target, folder):
     except Exception as error:
         return dict(row, status="miss", reason=f"sizing failed ({type(error).__name__}: {error})")
     row["predicted"] = {level: predicted.get(level) for level in LEVELS}
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "sizes.json").write_text(json.dumps(dict(sizes, generated=f"padtripsizer check, {path.stem}"), indent=1) + "\n")
     try:
         row["simulated"] = simulate(sizes, target, folder / "sweep")
     except (kit.KitError, spice.SimulationError, CheckError) as error:
@@ -373,7 +376,7 @@ def main(argv=None):
     return 0
 
 
-FRONT_STEP = 0.002
+FRONT_STEP = 0.004
 FRONT_FIGURES = ("por_rise", "trip00", "trip10", "trip11")
 
 

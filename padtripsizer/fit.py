@@ -25,7 +25,10 @@ TEMPS = (-40, 50, 125)
 GEOMETRIES = {
     "nmos": ((0.75, 0.5), (0.55, 2.0), (80.0, 2.0), (0.42, 20.0), (0.42, 4.0), (0.42, 0.5),
              # the hold's pull-down, over the lengths of its trim
-             (0.42, 1.0), (0.42, 2.0), (0.42, 8.0)),
+             (0.42, 1.0), (0.42, 2.0), (0.42, 8.0),
+             # the BOD input pair: its threshold is 32 mV over that of the 0.42 um device at tt,
+             # 50 C, which would otherwise stand in for it
+             (1.5, 1.0)),
     "pmos": ((40.0, 0.5), (4.0, 0.5), (0.42, 20.0), (0.84, 20.0), (0.42, 1.0), (0.84, 0.5), (1.0, 0.5),
              # the switched composites, over the lengths that size may pick
              *((width, length) for length in (4.0, 6.0, 8.0, 10.0, 15.0, 20.0) for width in (0.42, 1.0, 2.5, 6.0)

@@ -5,9 +5,12 @@ import argparse
 import copy
 import json
 import math
+import os
 import sys
 import tempfile
+import time
 import tomllib
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
 import optuna
@@ -38,7 +41,8 @@ DEVICES = {
 }
 
 # trim brackets of the sizes that ngspice sets (um): widths, and the length of the hold's pull-down
-BRACKETS = {"por": (0.42, 4.0), "b": (0.42, 4.0), "c": (0.42, 16.0), "hold": (0.5, 16.0)}
+BRACKETS = {"por": (0.15, 4.0), "b": (0.42, 4.0), "c": (0.42, 16.0), "hold": (0.5, 16.0)}
+POR_LENGTH = 2.5
 
 # code 11 is trimmed by the length of the hold's pull-down, so the base composite is drawn
 # at the longest length and narrow enough that its own code-11 trip lies under the hold;
@@ -50,15 +54,42 @@ SWITCHED_LENGTH = 20.0
 VL_TAP = 0.65
 TRIM_STEPS = 8
 
+# the trims start from the equations' sizes within a factor of two, and the second trim towards
+# the centred aims within a quarter of the first trim's size: (spread, bisection steps)
+FIRST_TRIM = (2.0, 6)
+AIM_TRIM = (1.25, 4)
+
+# the specification's limit of the bounding box (um2), and the switched lengths trimmed at
+# most to draw under it
+AREA_LIMIT = 3900.0
+AREA_TRIES = 2
+
+# processes and ngspice runs at once; `size --jobs` sets it
+JOBS = 1
+
 FIELDS = {
     "corner": ("process", "temp", "vref", "vdd"),
     "levels": ("por_release", "bod00", "bod10", "bod11"),
-    "budget": ("detector_ua", "headroom", "supply_ua"),
-    "timing": ("ct_w", "ct_l", "ramp_v_per_ms"),
+    "budget": ("supply_ua",),
 }
 
 # fields that a target may leave out: the specification's static current at 3.6 V (uA)
 DEFAULTS = {"budget": {"supply_ua": 15.0}}
+
+# levels that the sizer serves, inside the specification's windows less 50 mV at each end and
+# within what the circuit reaches at tt, 50 C by the equations: the base composite at its least
+# size trips code 11 at 1.925 V, composite B at the least width trips code 10 at 2.12 V (6 um
+# long), and a composite C strong enough for code 00 over 2.45 V takes the static current at
+# 3.6 V, ff, 125 C over 15 uA
+RANGES = {"por_release": (2.60, 2.90), "bod00": (2.25, 2.45), "bod10": (2.10, 2.30), "bod11": (1.90, 2.05)}
+
+# the sizer's own choices for every target: the detector current leaves the static current
+# at 3.6 V, ff, 125 C under the budget with the triggers of the default design, and VH stays
+# HEADROOM under the source of M1 at 3.6 V
+DETECTOR_CURRENT = 4.2e-6
+HEADROOM = 0.1
+CT_SIDE = 22.0
+TRIM_RAMP = 2.3
 
 
 class SizeError(RuntimeError):
@@ -74,12 +105,20 @@ def read_target(path):
     except tomllib.TOMLDecodeError as error:
         raise SizeError(f"{path}: not TOML ({error})") from None
     for table, values in DEFAULTS.items():
+        target.setdefault(table, {})
         if isinstance(target.get(table), dict):
             for key, value in values.items():
                 target[table].setdefault(key, value)
+    for table in target:
+        if table not in FIELDS:
+            raise SizeError(f"{path}: unknown table [{table}]; a target holds {', '.join(f'[{name}]' for name in FIELDS)}, "
+                            f"and the sizer picks the detector current, CT and every device size")
     for table, keys in FIELDS.items():
         if not isinstance(target.get(table), dict):
             raise SizeError(f"{path}: missing table [{table}]")
+        for key in target[table]:
+            if key not in keys:
+                raise SizeError(f"{path}: unknown field {table}.{key}; [{table}] holds {', '.join(keys)}")
         for key in keys:
             value = target[table].get(key)
             if key == "process":
@@ -88,6 +127,10 @@ def read_target(path):
             elif not isinstance(value, (int, float)) or isinstance(value, bool):
                 raise SizeError(f"{path}: {table}.{key} must be a number, not {value!r}")
     levels = target["levels"]
+    for key, (low, high) in RANGES.items():
+        if not low - 1e-9 <= levels[key] <= high + 1e-9:
+            raise SizeError(f"{path}: levels.{key} = {levels[key]:g} V lies outside the range that padtripsizer "
+                            f"sizes, {low:.2f} to {high:.2f} V")
     order = [levels["por_release"], levels["bod00"], levels["bod10"], levels["bod11"]]
     if any(high - low < 0.05 - 1e-9 for high, low in zip(order, order[1:])):
         raise SizeError(f"{path}: levels must fall by 50 mV or more from por_release to bod00, bod10 and bod11")
@@ -120,6 +163,7 @@ FITS = Path(__file__).resolve().parents[1] / "fits" / "porbod.json"
 TEMPS = (-40, 50, 125)
 VREF_ENDS = (0.98, 1.02)
 WINDOWS = {"por_release": (2.55, 2.95), "bod00": (2.20, 2.60), "bod10": (1.95, 2.35), "bod11": (1.70, 2.10)}
+HALF_WINDOW = 0.2
 MARGIN = 0.05
 ON_TARGET = 0.03
 SLOPE = 0.05
@@ -241,7 +285,7 @@ class Model:
                               - equations.ekv_current(*up, self.ut, vdd - vh, 0.0, vdd))
         return equations.brentq(balance, 0.0, vdd, xtol=1e-6)
 
-    def level(self, node, trip, rising, low=0.8, high=3.6, step=0.04):
+    def level(self, node, trip, rising, low=0.8, high=3.6, step=0.12):
         """VDD at which node crosses trip in the sense of the ramp, and the slope of node - trip there."""
         gap = lambda vdd: self.nodes(vdd)[node] - trip(vdd)
         grid = [round(low + k * step, 6) for k in range(int(round((high - low) / step)) + 1)]
@@ -342,7 +386,7 @@ CORNERS = [(process, temp, vref, res) for process in kit.PROCESSES for temp in T
 
 def corner_table(sizes, fits):
     """Predicted levels at every process, temperature, VREF end and resistor extreme."""
-    return [(corner, predict(sizes, fits, *corner)) for corner in CORNERS]
+    return list(zip(CORNERS, spread(predict, [(sizes, fits, *corner) for corner in CORNERS])))
 
 
 def worst_supply(sizes, fits):
@@ -356,9 +400,17 @@ def worst_supply(sizes, fits):
 
 
 FAST_RAMP = 23e3
+
+# the short trim decks: the release ramp starts slow at RISE_FROM, an assert ramp runs slow
+# within SLOW_SPAN of its goal
+RISE_FROM = 2.0
+SLOW_SPAN = 0.35
+TOP_HOLD = 1e-4
+FALL_TO = 1.2
 CAPS = ("low", "high")
 RISING = {"por_release": True, "bod00": False, "bod10": False, "bod11": False}
 AIM_TOLERANCE = 0.005
+AIM_SHARES = (1.0, 0.5)
 AIM_STEP = 0.06
 
 
@@ -389,29 +441,50 @@ def measured_table(sizes, fits):
     the lag of VH at 23 V/ms, for the low and the high MiM corner, up for a rising level and down for
     a falling one. Rows are ((process, temp, vref, res, cap), {key: level}, {key: lag})."""
     rows = []
-    for corner in CORNERS:
-        model = corner_model(sizes, fits, *corner)
-        found = model.levels()[0]
-        for cap in CAPS:
-            farads = ct_farads(sizes, fits, cap, corner[1])
-            moved, lags = {}, {}
-            for key, rising in RISING.items():
-                value = found[level_name(key)]
-                if value is None:
-                    moved[key] = lags[key] = None
-                    continue
-                lags[key] = FAST_RAMP * time_constant(model, value, farads)
-                moved[key] = value + lags[key] if rising else value - lags[key]
-            rows.append(((*corner, cap), moved, lags))
+    for found in spread(corner_rows, [(sizes, fits, corner) for corner in CORNERS]):
+        rows += found
     return rows
 
 
-def worst_margins(rows, offsets=None):
+def corner_rows(sizes, fits, corner):
+    """The rows of measured_table at one corner."""
+    model = corner_model(sizes, fits, *corner)
+    found = model.levels()[0]
+    rows = []
+    for cap in CAPS:
+        farads = ct_farads(sizes, fits, cap, corner[1])
+        moved, lags = {}, {}
+        for key, rising in RISING.items():
+            value = found[level_name(key)]
+            if value is None:
+                moved[key] = lags[key] = None
+                continue
+            lags[key] = FAST_RAMP * time_constant(model, value, farads)
+            moved[key] = value + lags[key] if rising else value - lags[key]
+        rows.append(((*corner, cap), moved, lags))
+    return rows
+
+
+def spread(function, calls):
+    """function(*call) for every call, in order, over JOBS processes."""
+    if JOBS <= 1 or len(calls) <= 1:
+        return [function(*call) for call in calls]
+    with ProcessPoolExecutor(min(JOBS, len(calls))) as pool:
+        return list(pool.map(function, *zip(*calls)))
+
+
+def windows_of(levels):
+    """Each level's window, its target +-200 mV, which gives the specification's windows at the
+    default target."""
+    return {key: (round(levels[key] - HALF_WINDOW, 4), round(levels[key] + HALF_WINDOW, 4)) for key in WINDOWS}
+
+
+def worst_margins(rows, offsets=None, windows=WINDOWS):
     """Per level: (worst margin to its window, its value, its corner), the lowest and the highest
     value, each value moved by the level's offset where offsets gives one; a level that the
     equations do not find counts as an infinitely bad margin."""
     out = {}
-    for key, (low, high) in WINDOWS.items():
+    for key, (low, high) in windows.items():
         worst, values = None, []
         for corner, moved, _ in rows:
             value = moved[key]
@@ -426,37 +499,44 @@ def worst_margins(rows, offsets=None):
     return out
 
 
-def centred_aims(aims, margins):
-    """Aims moved so that the measured spread of each level sits in the middle of its window, then
-    pulled apart where two neighbouring levels come closer than AIM_STEP."""
+def centred_aims(aims, margins, windows=WINDOWS):
+    """Aims moved so that the measured spread of each level sits in the middle of its window, by
+    ON_TARGET at most, then pulled apart where two neighbouring levels come closer than AIM_STEP."""
+    # the equations miss the cold trips of the BOD trigger (tests/misses.md), so their spread
+    # moves a level no further from its target than the sizing allows anyway
+    def held(key, value):
+        return min(max(value, aims[key] - ON_TARGET), aims[key] + ON_TARGET)
+
     moved = dict(aims)
-    for key, (low, high) in WINDOWS.items():
+    for key, (low, high) in windows.items():
         lowest, highest = margins[key]["lowest"], margins[key]["highest"]
         if lowest is None:
             continue
-        moved[key] = aims[key] + ((high - highest) - (lowest - low)) / 2.0
+        moved[key] = held(key, aims[key] + ((high - highest) - (lowest - low)) / 2.0)
     order = ("por_release", "bod00", "bod10", "bod11")
     for upper, lower in zip(order, order[1:]):
         short = AIM_STEP - (moved[upper] - moved[lower])
         if short > 0:
-            moved[upper] += short / 2.0
-            moved[lower] -= short / 2.0
+            moved[upper] = held(upper, moved[upper] + short / 2.0)
+            moved[lower] = held(lower, moved[lower] - short / 2.0)
     return {key: round(value, 4) for key, value in moved.items()}
+
+
+def shifted_levels(sizes, fits, process, temp, vref, m2_shift, shifts):
+    return Model(sizes, fits, process, temp, vref, m2_shift=m2_shift, shifts=shifts).levels()[0]
 
 
 def coefficients(sizes, fits, process="tt", temp=50, vref=1.0):
     """Per level, from the equations at one corner: G.a from the gain of VREF, 1/(1 - G.a); c_n, the
     shift of the level per volt of the threshold of M2 alone; nmos and pmos, its shift per volt of
     the threshold of every nmos or every pmos; and the temperature slope from -40 to 125 C."""
-    def levels(temp=temp, vref=vref, **shift):
-        return Model(sizes, fits, process, temp, vref, **shift).levels()[0]
-
     delta, shift = 0.02, 0.01
-    runs = [levels(vref=vref + delta), levels(vref=vref - delta),
-            levels(m2_shift=shift), levels(m2_shift=-shift),
-            levels(shifts=(shift, 0.0)), levels(shifts=(-shift, 0.0)),
-            levels(shifts=(0.0, shift)), levels(shifts=(0.0, -shift)),
-            levels(temp=TEMPS[-1]), levels(temp=TEMPS[0])]
+    points = [(temp, vref + delta, 0.0, (0.0, 0.0)), (temp, vref - delta, 0.0, (0.0, 0.0)),
+              (temp, vref, shift, (0.0, 0.0)), (temp, vref, -shift, (0.0, 0.0)),
+              (temp, vref, 0.0, (shift, 0.0)), (temp, vref, 0.0, (-shift, 0.0)),
+              (temp, vref, 0.0, (0.0, shift)), (temp, vref, 0.0, (0.0, -shift)),
+              (TEMPS[-1], vref, 0.0, (0.0, 0.0)), (TEMPS[0], vref, 0.0, (0.0, 0.0))]
+    runs = spread(shifted_levels, [(sizes, fits, process, *point) for point in points])
     out = {}
     for key in WINDOWS:
         values = [run[level_name(key)] for run in runs]
@@ -477,14 +557,14 @@ def supply_corner(where):
     return f"{process}, {temp} C, VREF {vref} V, R {res}, code {code}"
 
 
-def violations(sizes, fits, target, on_target=True):
+def violations(sizes, fits, target, on_target=True, windows=None):
     """The constraints of the sizing at the target's corner, each as (name, amount in V), and the
     supply current over every corner, weighed as volts; an amount above zero breaks the constraint."""
     corner, levels = target["corner"], target["levels"]
     model = Model(sizes, fits, corner["process"], corner["temp"], corner["vref"])
     found, slopes = model.levels()
     out = []
-    for key, (low, high) in WINDOWS.items():
+    for key, (low, high) in (windows or windows_of(levels)).items():
         name = "release" if key == "por_release" else key
         value = found[name]
         if value is None:
@@ -557,46 +637,85 @@ def equation_sizes(sizes, fits, target, length):
     return trial
 
 
-def choose_length(sizes, fits, target):
+def length_point(sizes, fits, target, length):
+    """(predicted area, worst constraint, sizes) at one switched length."""
+    sized = equation_sizes(sizes, fits, target, length)
+    broken, _ = violations(sized, fits, target)
+    return block.area(sized), max(broken, key=lambda item: item[1]), sized
+
+
+def choose_length(sizes, fits, target, every=False):
     """The switched composites' length at least drawn area under the constraints (optuna over
-    the listed lengths, a seeded sampler and a fixed trial count)."""
+    the listed lengths, a seeded sampler and a fixed trial count), or with every, each length
+    that meets them in the order of its area."""
     optuna.logging.set_verbosity(optuna.logging.WARNING)
-    found = {}
+    found, sampled = {}, set()
+    if JOBS > 1:
+        results = spread(length_point, [(sizes, fits, target, length) for length in SWITCHED_LENGTHS])
+        found.update(zip(SWITCHED_LENGTHS, results))
 
     def objective(trial):
         length = trial.suggest_categorical("length", SWITCHED_LENGTHS)
+        sampled.add(length)
         if length not in found:
-            sized = equation_sizes(sizes, fits, target, length)
-            broken, _ = violations(sized, fits, target)
-            worst = max(broken, key=lambda item: item[1])
-            found[length] = (block.area(sized), worst, sized)
+            found[length] = length_point(sizes, fits, target, length)
         area, worst, _ = found[length]
         return area if worst[1] <= 0 else area + 1e6 * (1.0 + min(worst[1], 10.0))
 
     study = optuna.create_study(direction="minimize", sampler=optuna.samplers.TPESampler(seed=SEED))
     study.optimize(objective, n_trials=TRIALS)
+
+    # lengths that were solved ahead on other cores but never sampled stay out, so that the
+    # choice does not depend on the number of jobs
+    found = {length: item for length, item in found.items() if length in sampled}
     feasible = {length: item for length, item in found.items() if item[1][1] <= 0}
     if not feasible:
         length, (area, worst, _) = min(found.items(), key=lambda item: item[1][1][1])
         by = f"{worst[1] / SUPPLY_WEIGHT:.2f} uA" if worst[0].startswith("supply") else f"{worst[1] * 1e3:.0f} mV"
         raise SizeError(f"no switched length meets the constraints; binding: {worst[0]} by {by} "
                         f"at the best point (length {length} um, {area:.0f} um2)")
-    length = min(feasible, key=lambda key: (feasible[key][0], key))
-    return length, feasible[length][0], feasible[length][2]
+    ranked = sorted(feasible, key=lambda key: (feasible[key][0], key))
+    if every:
+        return [(length, feasible[length][0], feasible[length][2]) for length in ranked]
+    return ranked[0], feasible[ranked[0]][0], feasible[ranked[0]][2]
 
 
-def sweep_deck(sizes, target, code):
-    corner, timing = target["corner"], target["timing"]
+def supply_points(top, figure=None, goal=None):
+    """PWL points of VDD. The whole cycle rises and falls at the trim ramp; a trim of the release
+    ends at the top, and a trim of an assert level rises and falls at the fast ramp except
+    within SLOW_SPAN of its goal. A level met outside the slow span is still measured on the
+    right side of the goal, which is all that the bisection needs."""
+    slow, fast = TRIM_RAMP * 1e3, FAST_RAMP
+    if figure == "release":
+        start = min(RISE_FROM, top)
+        points = [(0.0, 0.0), (start / fast, start)]
+        points.append((points[-1][0] + (top - start) / slow, top))
+        return points
+    points = [(0.0, 0.0)]
+    points.append((top / (fast if figure == "assert" else slow), top))
+    points.append((points[-1][0] + TOP_HOLD, top))
+    if figure == "assert":
+        upper = min(goal + SLOW_SPAN, top)
+        lower = max(goal - SLOW_SPAN, FALL_TO)
+        points.append((points[-1][0] + (top - upper) / fast, upper))
+        points.append((points[-1][0] + (upper - lower) / slow, lower))
+    else:
+        points.append((points[-1][0] + (top - FALL_TO) / slow, FALL_TO))
+    return points
+
+
+def sweep_deck(sizes, target, code, figure=None, goal=None):
+    corner = target["corner"]
     top = corner["vdd"]
-    rate = timing["ramp_v_per_ms"] * 1e3
-    rise, fall_to = top / rate, 1.2
-    fall = (top - fall_to) / rate
+    points = supply_points(top, figure, goal)
+    pwl = " ".join(f"{time:.6g} {volts:.6g}" for time, volts in points)
+    stop = points[-1][0]
     bits = {"1": "v(vdd)", "0": "0"}
     return f"""porbod trim at {corner['process']} {corner['temp']} C, code {code}
 {chr(10).join(kit.model_lines(corner['process']))}
 .temp {corner['temp']}
 {circuit.spice(sizes)}
-vsup vdd 0 pwl(0 0 {rise:.6g} {top} {rise + 1e-4:.6g} {top} {rise + 1e-4 + fall:.6g} {fall_to})
+vsup vdd 0 pwl({pwl})
 vref vref 0 {corner['vref']}
 vpd pd 0 0
 bcode1 code1 0 v = {bits[code[0]]}
@@ -606,7 +725,7 @@ cload rst_n 0 1p
 bhalf half 0 v = v(vdd) / 2
 .option method=gear reltol=1e-4 trtol=1
 .control
-tran 0.5u {rise + 1e-4 + fall:.6g} 0 1u
+tran 0.5u {stop:.6g} 0 1u
 meas tran t_up when v(vdd)=0.9 rise=1
 meas tran t_top when v(vdd)={top - 0.05} rise=1
 let t_rel = 1
@@ -632,33 +751,87 @@ end
 EDGES = ("t_rel", "t_pf", "t_as")
 
 
-def simulate(sizes, target, code, folder):
+def simulate(sizes, target, code, folder, figure=None, goal=None):
     """Release, POR falling trip and assert level on slow ramps; None for an edge that never comes.
     Any other ngspice fault raises."""
-    found = spice.run(sweep_deck(sizes, target, code), folder, name=f"trim_{code}", may_fail=EDGES)
+    deck = sweep_deck(sizes, target, code, figure, goal)
+    found = spice.run(deck, folder, name=f"trim_{code}", may_fail=EDGES)
     return {key: found.get(key) for key in ("release", "por_fall", "assert")}
 
 
-def trim(sizes, target, folder, setter, bracket, code, figure, goal, rising):
-    """Bisect one width on a log scale so that a simulated figure meets its goal."""
+def simulate_codes(sizes, target, folder):
+    """simulate on the whole slow cycle for every code."""
+    calls = [(sizes, target, code, Path(folder) / f"code{code}") for code in CODES]
+    return dict(zip(CODES, parallel(simulate, calls)))
+
+
+def trim(sizes, target, folder, setter, bracket, code, figure, goal, rising, start=None, spread=None, steps=TRIM_STEPS):
+    """Bisect one width on a log scale so that a simulated figure meets its goal, within spread of
+    start where one is given, and over the whole bracket when the width runs to an end of that."""
     low, high = bracket
-    for _ in range(TRIM_STEPS):
-        middle = round((low * high) ** 0.5, 2)
-        setter(sizes, middle)
-        value = simulate(sizes, target, code, folder)[figure]
-        # a missing assert lies below the falling ramp, a missing release above the rising one
-        below = figure == "assert" if value is None else value < goal
-        if below == rising:
-            low = middle
-        else:
-            high = middle
+    if start is not None:
+        start = min(max(start, low), high)
+        low, high = max(low, start / spread), min(high, start * spread)
+    # with several jobs, a round runs every width that the next few bisection steps could
+    # try and then walks them, so the result is that of plain bisection
+    depth = max(1, int(math.log2(JOBS + 1)))
+    moves = set()
+    done = 0
+    while done < steps:
+        rounds = min(depth, steps - done)
+        brackets, widths = [(low, high)], []
+        for _ in range(rounds):
+            following = []
+            for a, b in brackets:
+                middle = round((a * b) ** 0.5, 2)
+                widths.append(middle)
+                following += [(middle, b), (a, middle)]
+            brackets = following
+        widths = sorted(set(widths))
+        calls = []
+        for k, width in enumerate(widths):
+            trial = copy.deepcopy(sizes)
+            setter(trial, width)
+            calls.append((trial, target, code, Path(folder) / f"w{k}", figure, goal))
+        values = dict(zip(widths, (found[figure] for found in parallel(simulate, calls))))
+        for _ in range(rounds):
+            middle = round((low * high) ** 0.5, 2)
+            value = values[middle]
+            # a missing assert lies below the falling ramp, a missing release above the rising one
+            up = (figure == "assert" if value is None else value < goal) == rising
+            if up:
+                low = middle
+            else:
+                high = middle
+            moves.add(up)
+        done += rounds
+    # every step went the same way, so the width lies beyond the narrowed bracket
+    if start is not None and len(moves) == 1 and (high < bracket[1] if True in moves else low > bracket[0]):
+        return trim(sizes, target, folder, setter, bracket, code, figure, goal, rising)
     width = round((low * high) ** 0.5, 2)
     setter(sizes, width)
     return width
 
 
+def parallel(function, calls):
+    """function(*call) for every call, in order, over JOBS threads; each ngspice run is a process
+    of its own."""
+    if JOBS <= 1 or len(calls) <= 1:
+        return [function(*call) for call in calls]
+    with ThreadPoolExecutor(min(JOBS, len(calls))) as pool:
+        return list(pool.map(lambda call: function(*call), calls))
+
+
 def set_por(sizes, width):
-    sizes["por"]["w1"] = sizes["por"]["w2"] = width
+    """The POR input pair at an equivalent width for its drawn length; under the least width the
+    pair is drawn at the least width and made longer instead, for the highest releases."""
+    por = sizes["por"]
+    if width >= LEAST_WIDTH:
+        por["w1"] = por["w2"] = width
+        por["l1"] = por["l2"] = POR_LENGTH
+    else:
+        por["w1"] = por["w2"] = LEAST_WIDTH
+        por["l1"] = por["l2"] = round(POR_LENGTH * LEAST_WIDTH / width, 2)
 
 
 def set_hold(sizes, length):
@@ -683,45 +856,61 @@ def bracket(tag, length):
 
 def size(target, folder, fits=None):
     fits = fits or fit.load(FITS)
-    corner, levels, budget, timing = target["corner"], target["levels"], target["budget"], target["timing"]
+    corner, levels = target["corner"], target["levels"]
+    windows = windows_of(levels)
     devices = Devices(corner["process"], corner["temp"])
     sizes = copy.deepcopy(DEVICES)
     det = sizes["detector"]
 
     # detector: R0 sets the current at 3.6 V, R1 puts VH that far under VS
-    current = budget["detector_ua"] * 1e-6
+    current = DETECTOR_CURRENT
     vs = corner["vref"] + devices.vtp + (2.0 * current / (devices.kp * det["w1"] / det["l1"])) ** 0.5
     vgs2 = equations.saturation_vgs(devices.kn, det["w2"] / det["l2"], current, devices.vtn)
     det["r0_l"] = resistor_length((3.6 - vs) / current, det["r_w"])
-    r1_l = resistor_length((vs - budget["headroom"] - vgs2) / current, det["r_w"])
+    r1_l = resistor_length((vs - HEADROOM - vgs2) / current, det["r_w"])
     det["r1a_l"] = round(r1_l * (1 - VL_TAP), 2)
     det["r1b_l"] = round(r1_l - det["r1a_l"], 2)
-    det["ct_w"], det["ct_l"] = timing["ct_w"], timing["ct_l"]
+    det["ct_w"] = det["ct_l"] = CT_SIDE
 
     # starting sizes, then the switched length and the widths that the equations give
     set_por(sizes, 0.6)
     set_base(sizes, BASE_LENGTH)
     for tag, width in (("b", 0.42), ("c", 1.5)):
         set_composite(tag, SWITCHED_LENGTH)(sizes, width)
-    length, area, sizes = choose_length(sizes, fits, target)
-    trim_all(sizes, target, folder, length, levels)
+    # the drawn area moves in steps with the widths, because they decide the floorplan, so a
+    # length whose trimmed widths draw over the limit gives way to the next, AREA_TRIES lengths
+    # at most; the least drawn area is kept, and the report says when it is over the limit
+    drawn = []
+    for length, area, trial in choose_length(sizes, fits, target, every=True)[:AREA_TRIES]:
+        trim_all(trial, target, folder, length, levels, *FIRST_TRIM)
+        drawn.append((block.area(trial), length, area, trial))
+        if drawn[-1][0] <= AREA_LIMIT:
+            break
+    _, length, area, sizes = min(drawn, key=lambda item: item[:2])
 
     # the equations run low or high against ngspice by an amount of their own for each
     # level, so the measured spread is taken with that offset at the target's corner; the
     # aims centre it in the window, and the trims run again where an aim moved
-    simulated = {code: simulate(sizes, target, code, folder) for code in CODES}
+    simulated = simulate_codes(sizes, target, folder)
     offsets = equation_offsets(sizes, fits, target, simulated)
-    aims = centred_aims(levels, worst_margins(measured_table(sizes, fits), offsets))
-    if max(abs(aims[key] - levels[key]) for key in levels) > AIM_TOLERANCE:
+    centred = centred_aims(levels, worst_margins(measured_table(sizes, fits), offsets, windows), windows)
+
+    # where the centred sizes break a constraint, the brown-out aims go part of the way back to
+    # their targets; they hold the supply current and the steps, which the release does not enter
+    aims = dict(levels)
+    for share in AIM_SHARES:
+        trial = {key: round(levels[key] + (1.0 if key == "por_release" else share) * (centred[key] - levels[key]), 4)
+                 for key in levels}
+        if max(abs(trial[key] - levels[key]) for key in levels) <= AIM_TOLERANCE:
+            break
         aimed = copy.deepcopy(sizes)
-        trim_all(aimed, target, folder, length, aims)
-        broken, _ = violations(aimed, fits, dict(target, levels=aims), on_target=False)
-        if max(amount for _, amount in broken) <= 0:
-            sizes = aimed
-            simulated = {code: simulate(sizes, target, code, folder) for code in CODES}
+        trim_all(aimed, target, folder, length, trial, *AIM_TRIM)
+        broken, _ = violations(aimed, fits, dict(target, levels=trial), on_target=False, windows=windows)
+        if max(amount for _, amount in broken) <= 0 and block.area(aimed) <= max(AREA_LIMIT, block.area(sizes)):
+            sizes, aims = aimed, trial
+            simulated = simulate_codes(sizes, target, folder)
             offsets = equation_offsets(sizes, fits, target, simulated)
-        else:
-            aims = dict(levels)
+            break
 
     predicted = predict(sizes, fits, corner["process"], corner["temp"], corner["vref"])
     predicted["area"] = area
@@ -732,15 +921,25 @@ def size(target, folder, fits=None):
     return sizes, simulated, predicted, devices
 
 
-def trim_all(sizes, target, folder, length, aims):
-    """The trims in ngspice at the target's corner towards the aims.
-    The release first, so that every trim run releases; the switched composites set codes 10 and 00,
-    and the release is trimmed again last, because the bod trigger's rising trip can hold it back."""
-    trim(sizes, target, folder, set_por, BRACKETS["por"], "00", "release", aims["por_release"], rising=False)
-    trim(sizes, target, folder, set_composite("b", length), bracket("b", length), "10", "assert", aims["bod10"], rising=True)
-    trim(sizes, target, folder, set_composite("c", length), bracket("c", length), "00", "assert", aims["bod00"], rising=True)
-    trim(sizes, target, folder, set_hold, BRACKETS["hold"], "11", "assert", aims["bod11"], rising=True)
-    trim(sizes, target, folder, set_por, BRACKETS["por"], "00", "release", aims["por_release"], rising=False)
+def trim_all(sizes, target, folder, length, aims, spread, steps):
+    """The trims in ngspice at the target's corner towards the aims, each within spread of the
+    size it starts from. The release first, so that every trim run releases; the switched
+    composites set codes 10 and 00, and the release is trimmed again last, because the bod
+    trigger's rising trip can hold it back."""
+    def por_width(sizes):
+        return sizes["por"]["w1"] * POR_LENGTH / sizes["por"]["l1"]
+
+    narrow = {"spread": spread, "steps": steps}
+    trim(sizes, target, folder, set_por, BRACKETS["por"], "00", "release", aims["por_release"], False,
+         por_width(sizes), **narrow)
+    trim(sizes, target, folder, set_composite("b", length), bracket("b", length), "10", "assert", aims["bod10"], True,
+         sizes["bod"]["composite_b"]["w1"], **narrow)
+    trim(sizes, target, folder, set_composite("c", length), bracket("c", length), "00", "assert", aims["bod00"], True,
+         sizes["bod"]["composite_c"]["w1"], **narrow)
+    trim(sizes, target, folder, set_hold, BRACKETS["hold"], "11", "assert", aims["bod11"], True,
+         sizes["logic"]["hold"]["ln"], **narrow)
+    trim(sizes, target, folder, set_por, BRACKETS["por"], "00", "release", aims["por_release"], False,
+         por_width(sizes), **narrow)
 
 
 def equation_offsets(sizes, fits, target, simulated):
@@ -753,11 +952,11 @@ def equation_offsets(sizes, fits, target, simulated):
             for key in WINDOWS}
 
 
-def corner_summary(sizes, fits):
+def corner_summary(sizes, fits, windows=WINDOWS):
     """Spread of the predicted levels over every corner, and the corners outside the windows."""
     rows = corner_table(sizes, fits)
     lines = ["| Level | Window | Lowest | Highest | Outside | Worst corner |", "|---|---|---|---|---|---|"]
-    for key, (low, high) in WINDOWS.items():
+    for key, (low, high) in windows.items():
         name = "release" if key == "por_release" else key
         found = [(values[name], where) for where, values in rows]
         missing = [where for value, where in found if value is None]
@@ -772,7 +971,7 @@ def corner_summary(sizes, fits):
     return lines
 
 
-def report(target_path, sizes, simulated, predicted, devices, target, fits=None):
+def report(target_path, sizes, simulated, predicted, devices, target, fits=None, seconds=None):
     corner = target["corner"]
     rows = [("POR release", "por_release", predicted["release"], simulated["00"]["release"]),
             ("POR falling trip", None, predicted["por_fall"], simulated["00"]["por_fall"])]
@@ -781,12 +980,14 @@ def report(target_path, sizes, simulated, predicted, devices, target, fits=None)
     lines = [f"# porbod sizing at {corner['process']}, {corner['temp']} C, VREF {corner['vref']} V", "",
              f"Made by `padtripsizer size {target_path}`. The levels are in volts of VDD. The equations take the "
              f"devices from fits/porbod.json over weak and strong inversion; the simulated levels come "
-             f"from {target['timing']['ramp_v_per_ms']} V/ms ramps of the schematic in ngspice, which trim the widths.", "",
+             f"from {TRIM_RAMP:g} V/ms ramps of the schematic in ngspice, which trim the widths."
+             + ("" if seconds is None else f" The sizing took {seconds:.0f} s with {JOBS} jobs."), "",
              f"Square-law figures of the detector sizing: K'n {devices.kn * 1e6:.1f} uA/V2, Vtn {devices.vtn:.3f} V, "
              f"K'p {devices.kp * 1e6:.1f} uA/V2, |Vtp| {devices.vtp:.3f} V.", "",
              "The aim is the level at the target's corner that centres the measured spread of the level in "
-             "its window (the table of measured margins below), and the trims aim at it. Where the centred "
-             "sizes would break a constraint, the target stays the aim.", "",
+             "its window (the table of measured margins below), within 30 mV of the target, and the trims aim at "
+             "it. Where the centred sizes would break a constraint, the brown-out aims go halfway back, and then "
+             "every target stays its aim.", "",
              "| Level | Target | Aim | Equations | ngspice |", "|---|---|---|---|---|"]
     def show(value):
         return "none" if value is None else f"{value:.3f}"
@@ -801,14 +1002,17 @@ def report(target_path, sizes, simulated, predicted, devices, target, fits=None)
               f"The switched composites are {predicted['length']:g} um long, the length of least drawn area "
               f"({SWITCHED_LENGTHS} tried by optuna, {TRIALS} trials, seed {SEED}). Area predicted from the "
               f"equation widths: {predicted['area']:.1f} um2; drawn with the trimmed widths: {block.area(sizes):.1f} um2 "
-              f"({(block.area(sizes) / predicted['area'] - 1) * 100:+.1f} %).", "",
+              f"({(block.area(sizes) / predicted['area'] - 1) * 100:+.1f} %)"
+              + (f", over the specification's {AREA_LIMIT:g} um2 at the {AREA_TRIES} least lengths tried."
+                 if block.area(sizes) > AREA_LIMIT else "."), "",
               f"The static supply current at {SUPPLY_VDD:g} V is predicted at {predicted['supply'] * 1e6:.2f} uA "
               f"at most, at {supply_corner(predicted['supply_corner'])}, against a budget of "
               f"{target['budget']['supply_ua']:g} uA."]
     if fits is not None:
         lines += ["", "Predicted levels over the five processes, -40, 50 and 125 C, VREF 0.98 and 1.02 V and the "
-                  "low and high resistor corners, against the specification's windows:", ""]
-        lines += corner_summary(sizes, fits)
+                  "low and high resistor corners, against the windows of the target (each level within 200 mV of its "
+                  "target, which are the specification's windows at the default target):", ""]
+        lines += corner_summary(sizes, fits, windows_of(target["levels"]))
         lines += ["", f"Measured margins by the equations: each level at the same 60 corners, moved by the lag of VH "
                   f"on the {FAST_RAMP / 1e3:g} V/ms ramp (CT at its low and high corner, R1 and the diode M2), up "
                   f"for the release and down for the brown-out levels, 120 values a level. G.a comes from the gain "
@@ -817,7 +1021,7 @@ def report(target_path, sizes, simulated, predicted, devices, target, fits=None)
                   f"threshold of every device of that kind, triggers included, all at tt, 50 C, VREF 1.0 V; the slope runs from -40 to 125 C at tt. VL is "
                   f"the tap of R1, so there is no divider term. Every value carries the level's offset, ngspice less "
                   f"the equations at the target's corner ({offset_text(predicted.get('offsets'))}).", ""]
-        lines += margin_summary(sizes, fits, predicted.get("offsets"))
+        lines += margin_summary(sizes, fits, predicted.get("offsets"), windows_of(target["levels"]))
     return "\n".join(lines) + "\n"
 
 
@@ -827,8 +1031,8 @@ def offset_text(offsets):
     return ", ".join(f"{key} {value * 1e3:+.0f} mV" for key, value in offsets.items())
 
 
-def margin_summary(sizes, fits, offsets=None):
-    margins = worst_margins(measured_table(sizes, fits), offsets)
+def margin_summary(sizes, fits, offsets=None, windows=WINDOWS):
+    margins = worst_margins(measured_table(sizes, fits), offsets, windows)
     found = coefficients(sizes, fits)
     lines = ["| Level | Lowest | Highest | Worst margin | Worst corner | G.a | M2 term | NMOS term | PMOS term | Slope (mV/K) |",
              "|---|---|---|---|---|---|---|---|---|---|"]
@@ -850,12 +1054,20 @@ def main(argv=None):
     parser.add_argument("target", help="target TOML, such as designs/porbod/target.toml")
     parser.add_argument("--out", help="sizes JSON (default: sizes.json beside the target)")
     parser.add_argument("--fits", default=str(FITS), help="device fits (default: fits/porbod.json)")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1,
+                        help="processes and ngspice runs at once (default: every core)")
     args = parser.parse_args(argv)
+    if args.jobs < 1:
+        parser.error("--jobs must be 1 or more")
+    global JOBS
+    JOBS = args.jobs
     try:
         target = read_target(args.target)
         fits = fit.load(args.fits)
+        started = time.monotonic()
         with tempfile.TemporaryDirectory(prefix="size-") as folder:
             sizes, simulated, predicted, devices = size(target, folder, fits)
+        seconds = time.monotonic() - started
     except (SizeError, kit.KitError, fit.FitError, equations.EquationError, spice.SimulationError) as error:
         print(f"padtripsizer size: {error}", file=sys.stderr)
         return 1
@@ -867,7 +1079,7 @@ def main(argv=None):
     out = Path(args.out) if args.out else Path(args.target).with_name("sizes.json")
     sizes["generated"] = f"padtripsizer size {args.target}"
     out.write_text(json.dumps(sizes, indent=1) + "\n")
-    text = report(args.target, sizes, simulated, predicted, devices, target, fits)
+    text = report(args.target, sizes, simulated, predicted, devices, target, fits, seconds)
     out.with_name("size-report.md").write_text(text)
     print(text, end="")
     return 0

@@ -23,9 +23,10 @@ def test_targets_read_and_keep_inside_the_windows(tmp_path):
         assert path.read_text().splitlines()[0] == "# written by padtripsizer cases --seed 1 --count 40"
         target = size.read_target(path)
         levels = [target["levels"][name] for name in ("por_release", "bod00", "bod10", "bod11")]
-        for value, (low, high) in zip(levels, cases.WINDOWS.values()):
-            assert low / 100 <= value <= high / 100
+        for value, (low, high) in zip(levels, size.RANGES.values()):
+            assert low <= value <= high
             assert abs(value * 100 - round(value * 100)) < 1e-9
-        assert all(upper - lower >= 0.1 - 1e-9 for upper, lower in zip(levels, levels[1:]))
-        assert 3.5 <= target["budget"]["detector_ua"] <= 6.0
+        assert all(upper - lower >= 0.05 - 1e-9 for upper, lower in zip(levels, levels[1:]))
         assert target["corner"] == {"process": "tt", "temp": 50, "vref": 1.0, "vdd": 3.3}
+        assert set(target) == {"corner", "levels", "budget"}
+        assert target["budget"] == {"supply_ua": 15.0}

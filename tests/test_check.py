@@ -5,7 +5,8 @@ import pytest
 
 from padtripsizer import check, circuit, kit, size, spice
 
-UP = list(np.round(np.arange(check.POINTS) * check.STEP, 3))
+STEP = check.STEP
+UP = list(np.round(np.arange(check.POINTS) * STEP, 3))
 DOWN = UP[::-1]
 
 # slow reference ramp, V/ms, and the agreement it must reach with the DC levels
@@ -20,7 +21,7 @@ def output(supplies, high_windows):
 
 def test_rising_edge_is_found_between_its_points():
     found = check.crossing(UP, output(UP, [(2.751, 9)]), rising=True)
-    assert 2.750 < found < 2.752
+    assert 2.752 - STEP < found < 2.752
 
 
 def test_missing_edge_gives_none():
@@ -30,26 +31,26 @@ def test_missing_edge_gives_none():
 
 def test_first_edge_in_the_sweep_direction_counts():
     twice = [(1.5, 1.7), (2.6, 9)]
-    assert 1.498 < check.crossing(UP, output(UP, twice), rising=True) < 1.500
-    assert 1.498 < check.crossing(DOWN, output(DOWN, [(0, 1.5), (2.0, 2.4)]), rising=False) < 2.002
+    assert 1.500 - STEP < check.crossing(UP, output(UP, twice), rising=True) < 1.500
+    assert 2.000 - STEP < check.crossing(DOWN, output(DOWN, [(0, 1.5), (2.0, 2.4)]), rising=False) < 2.000
 
 
 def test_edges_of_the_other_sense_are_passed_over():
     # on the way down RST_N first rises at 2.5 V, then falls at 2.2 V
     falling = output(DOWN, [(2.2, 2.5)])
-    assert 2.198 < check.crossing(DOWN, falling, rising=False) < 2.200
-    assert 2.500 < check.crossing(DOWN, falling, rising=True) < 2.502
+    assert 2.200 - STEP < check.crossing(DOWN, falling, rising=False) < 2.200
+    assert 2.500 < check.crossing(DOWN, falling, rising=True) < 2.500 + STEP
     assert check.crossing(UP, output(UP, [(0, 2.4)]), rising=True) is None
 
 
 def test_edges_under_the_floor_are_left_out():
     low_glitch = output(UP, [(0.35, 0.36), (2.7, 9)])
-    assert 2.698 < check.crossing(UP, low_glitch, rising=True, floor=check.LOGIC_FLOOR) < 2.700
+    assert 2.700 - STEP < check.crossing(UP, low_glitch, rising=True, floor=check.LOGIC_FLOOR) < 2.700
 
 
 def test_short_sweep_is_an_error():
     text = "\n".join(f"release {supply} 0" for supply in UP[:-1])
-    with pytest.raises(check.CheckError, match="release printed 1800 of 1801"):
+    with pytest.raises(check.CheckError, match=f"release printed {check.POINTS - 1} of {check.POINTS}"):
         check.read_sweeps(text, ["release"])
 
 

@@ -16,13 +16,6 @@ por_release = 2.75
 bod00 = 2.40
 bod10 = 2.15
 bod11 = 1.90
-[budget]
-detector_ua = 5.0
-headroom = 0.1
-[timing]
-ct_w = 22.0
-ct_l = 22.0
-ramp_v_per_ms = 2.3
 """
 
 
@@ -41,10 +34,13 @@ def test_default_target_reads(tmp_path):
     (TARGET.replace("bod10 = 2.15\n", ""), "levels.bod10"),
     (TARGET.replace('process = "tt"', 'process = "xx"'), "corner.process"),
     (TARGET.replace("temp = 50", 'temp = "warm"'), "corner.temp"),
-    (TARGET.replace("[budget]", "[spending]"), r"\[budget\]"),
+    (TARGET + "[spending]\nsupply_ua = 14.0\n", r"unknown table \[spending\]"),
+    (TARGET + "[budget]\ndetector_ua = 5.0\n", r"unknown field budget.detector_ua"),
+    (TARGET + "[timing]\nct_w = 22.0\n", r"unknown table \[timing\]"),
+    (TARGET.replace("[levels]", "[level]"), r"unknown table \[level\]"),
     (TARGET + "\n[levels", "not TOML"),
-    (TARGET.replace("bod10 = 2.15", "bod10 = 2.351"), "50 mV"),
-    (TARGET.replace("bod11 = 1.90", "bod11 = 2.101"), "50 mV"),
+    (TARGET.replace("bod00 = 2.40", "bod00 = 2.349").replace("bod10 = 2.15", "bod10 = 2.30"), "50 mV"),
+    (TARGET.replace("bod00 = 2.40", "bod00 = 2.25").replace("bod10 = 2.15", "bod10 = 2.201"), "50 mV"),
 ])
 def test_bad_target_fails(tmp_path, text, message):
     with pytest.raises(size.SizeError, match=message):
@@ -52,7 +48,25 @@ def test_bad_target_fails(tmp_path, text, message):
 
 
 def test_steps_of_exactly_50_mv_pass(tmp_path):
-    size.read_target(write(tmp_path, TARGET.replace("bod10 = 2.15", "bod10 = 2.35")))
+    size.read_target(write(tmp_path, TARGET.replace("bod10 = 2.15", "bod10 = 2.30").replace("bod00 = 2.40", "bod00 = 2.35")))
+
+
+@pytest.mark.parametrize("key, low, high", [(key, low, high) for key, (low, high) in size.RANGES.items()])
+def test_levels_just_outside_the_served_range_fail(tmp_path, key, low, high):
+    levels = {"por_release": 2.75, "bod00": 2.40, "bod10": 2.15, "bod11": 1.90}
+    for value in (low - 0.001, high + 0.001):
+        text = TARGET.replace(f"{key} = {levels[key]:.2f}", f"{key} = {value:.3f}")
+        with pytest.raises(size.SizeError, match=rf"levels.{key} = {value:g} V lies outside the range .* {low:.2f} to {high:.2f} V"):
+            size.read_target(write(tmp_path, text))
+
+
+def test_levels_at_the_ends_of_the_served_range_pass(tmp_path):
+    low = {key: low for key, (low, high) in size.RANGES.items()}
+    high = {key: high for key, (low, high) in size.RANGES.items()}
+    for ends in (low, high):
+        text = "\n".join(line for line in TARGET.splitlines() if not line.startswith(tuple(ends)))
+        text = text.replace("[levels]", "[levels]\n" + "\n".join(f"{key} = {value:.2f}" for key, value in ends.items()))
+        assert size.read_target(write(tmp_path, text))["levels"] == ends
 
 
 def test_missing_target_fails(tmp_path):
@@ -144,10 +158,10 @@ def test_default_design_predicts_every_level(root):
 
 def test_supply_budget_defaults_to_the_specification(tmp_path):
     assert size.read_target(write(tmp_path, TARGET))["budget"]["supply_ua"] == 15.0
-    given = TARGET.replace("headroom = 0.1", "headroom = 0.1\nsupply_ua = 14.0")
+    given = TARGET + "[budget]\nsupply_ua = 14.0\n"
     assert size.read_target(write(tmp_path, given))["budget"]["supply_ua"] == 14.0
     with pytest.raises(size.SizeError, match="budget.supply_ua"):
-        size.read_target(write(tmp_path, TARGET.replace("headroom = 0.1", 'headroom = 0.1\nsupply_ua = "low"')))
+        size.read_target(write(tmp_path, TARGET + '[budget]\nsupply_ua = "low"\n'))
 
 
 class Blank:
@@ -235,3 +249,80 @@ def test_supply_model_reads_a_little_over_ngspice(root, tmp_path, ngspice, pdk):
     model = size.Model(sizes, fit.load(root / "fits/porbod.json"), "ff", 125, 1.02, "low").supply_current(3.6, "00")
     # the budget takes no margin, so the model must not read under ngspice
     assert 1.0 <= model / -found["supply"] <= 1.1
+
+
+def test_windows_follow_the_target():
+    default = {"por_release": 2.75, "bod00": 2.40, "bod10": 2.15, "bod11": 1.90}
+    assert size.windows_of(default) == size.WINDOWS
+    moved = size.windows_of(dict(default, bod00=2.52))
+    assert moved["bod00"] == (2.32, 2.72)
+    assert moved["bod10"] == size.WINDOWS["bod10"]
+
+
+def test_every_feasible_length_comes_in_the_order_of_its_area(monkeypatch):
+    lengths_study(monkeypatch, lambda length: [("bod10 window", 0.01 if length == 20.0 else -0.1)])
+    assert [item[:2] for item in size.choose_length({}, {}, {}, every=True)] == [(8.0, 3000.0), (4.0, 3040.0)]
+
+
+def fake_trim(monkeypatch, jobs, level):
+    """trim against a level that grows with the width, run with a number of jobs."""
+    monkeypatch.setattr(size, "JOBS", jobs)
+    runs = []
+
+    def simulate(sizes, target, code, folder, figure, goal):
+        runs.append(sizes["width"])
+        return {"assert": level(sizes["width"]), "release": None, "por_fall": None}
+
+    monkeypatch.setattr(size, "simulate", simulate)
+    setter = lambda sizes, width: sizes.__setitem__("width", width)
+    return runs, setter
+
+
+@pytest.mark.parametrize("start", [None, 1.0, 0.5])
+def test_trim_gives_the_same_width_on_one_job_and_on_seven(monkeypatch, tmp_path, start):
+    level = lambda width: 2.0 + 0.3 * math.log(width)
+    widths = []
+    for jobs in (1, 7):
+        runs, setter = fake_trim(monkeypatch, jobs, level)
+        sizes = {}
+        widths.append(size.trim(sizes, {}, tmp_path, setter, (0.42, 16.0), "10", "assert", 2.25, True,
+                                start, 2.0 if start else None, 6 if start else size.TRIM_STEPS))
+        assert sizes["width"] == widths[-1]
+    assert widths[0] == widths[1]
+    assert level(widths[0]) == pytest.approx(2.25, abs=0.02)
+
+
+def test_trim_leaves_a_narrow_bracket_that_holds_no_crossing(monkeypatch, tmp_path):
+    # the goal needs about 2.3 um, far above twice the 0.5 um start
+    runs, setter = fake_trim(monkeypatch, 1, lambda width: 2.0 + 0.3 * math.log(width))
+    width = size.trim({}, {}, tmp_path, setter, (0.42, 16.0), "10", "assert", 2.25, True, 0.5, 2.0, 6)
+    assert max(runs) > 1.0
+    assert 2.0 + 0.3 * math.log(width) == pytest.approx(2.25, abs=0.02)
+
+
+def test_a_missing_assert_counts_as_below_the_goal(monkeypatch, tmp_path):
+    runs, setter = fake_trim(monkeypatch, 1, lambda width: None if width < 1.0 else 2.0 + 0.3 * math.log(width))
+    width = size.trim({}, {}, tmp_path, setter, (0.42, 16.0), "10", "assert", 2.1, True)
+    assert 1.0 <= width < 1.5
+
+
+def test_supply_points_of_the_short_decks():
+    rate = size.TRIM_RAMP * 1e3
+    release = size.supply_points(3.3, "release", 2.75)
+    assert release[-1][1] == 3.3
+    assert (release[-1][1] - release[-2][1]) / (release[-1][0] - release[-2][0]) == pytest.approx(rate)
+    found = size.supply_points(3.3, "assert", 1.9)
+    (t0, upper), (t1, lower) = found[-2], found[-1]
+    assert (upper, lower) == pytest.approx((1.9 + size.SLOW_SPAN, 1.9 - size.SLOW_SPAN))
+    assert (upper - lower) / (t1 - t0) == pytest.approx(rate)
+    whole = size.supply_points(3.3)
+    assert whole[1][0] == pytest.approx(3.3 / rate)
+    assert whole[-1][1] == size.FALL_TO
+
+
+def test_por_pair_under_the_least_width_is_drawn_longer():
+    sizes = {"por": {}}
+    size.set_por(sizes, 0.6)
+    assert (sizes["por"]["w1"], sizes["por"]["l1"]) == (0.6, size.POR_LENGTH)
+    size.set_por(sizes, 0.21)
+    assert (sizes["por"]["w1"], sizes["por"]["l1"]) == (size.LEAST_WIDTH, 2 * size.POR_LENGTH)

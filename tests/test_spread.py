@@ -128,9 +128,18 @@ def test_a_missing_level_is_the_worst_margin():
 
 def test_aim_centres_the_spread_by_hand():
     aims = {"por_release": 2.75, "bod00": 2.40, "bod10": 2.15, "bod11": 1.90}
-    margins = size.worst_margins(table(2.30, 2.60))
-    # spread 2.30 to 2.60 in a window of 2.20 to 2.60: the top margin is 0, the bottom 0.10, so 50 mV down
-    assert size.centred_aims(aims, margins)["bod00"] == pytest.approx(2.35)
+    # spread 2.26 to 2.60 in a window of 2.20 to 2.60: the top margin is 0, the bottom 0.06, so 30 mV down
+    assert size.centred_aims(aims, size.worst_margins(table(2.26, 2.60)))["bod00"] == pytest.approx(2.37)
+    # and 2.20 to 2.54 the other way up
+    assert size.centred_aims(aims, size.worst_margins(table(2.20, 2.54)))["bod00"] == pytest.approx(2.43)
+
+
+@pytest.mark.parametrize("low, high, aim", [(2.30, 2.60, 2.37), (2.20, 2.50, 2.43)])
+def test_aim_moves_no_further_than_the_on_target_tolerance(low, high, aim):
+    aims = {"por_release": 2.75, "bod00": 2.40, "bod10": 2.15, "bod11": 1.90}
+    # 50 mV of centring asked, 30 mV given
+    assert size.ON_TARGET == pytest.approx(0.03)
+    assert size.centred_aims(aims, size.worst_margins(table(low, high)))["bod00"] == pytest.approx(aim)
 
 
 def test_aims_keep_their_steps_apart():

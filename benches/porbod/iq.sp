@@ -8,9 +8,13 @@ vpd pd 0 0
 * codes change only while VDD is at its top: 00, then 10 at 400 us, then 11 at 600 us
 vbit1 k1 0 pwl(0 0 400u 0 401u 1)
 vbit0 k0 0 pwl(0 0 600u 0 601u 1)
-bcode1 code1 0 v = v(k1) * v(vdd)
-bcode0 code0 0 v = v(k0) * v(vdd)
+bcode1 code1_drive 0 v = v(k1) * v(vdd)
+bcode0 code0_drive 0 v = v(k0) * v(vdd)
 
+* the code drivers have 1 kohm of output resistance: with ideal sources straight on the
+* gates, ngspice stalls its time step at some mismatch draws in the cold
+rcode1 code1_drive code1 1k
+rcode0 code0_drive code0 1k
 xdut vdd 0 vref code1 code0 pd rst_n porbod
 cload rst_n 0 1p
 bmargin margin 0 v = v(rst_n) - v(vdd) / 2

@@ -42,9 +42,13 @@ bpd pd 0 v = ({phase} > 1.5 ? v(s2) : v(s1)) * v(vdd)
 * 2.40 V pulse, 00 throughout the second transient
 vbit1 k1 0 pwl(0 0 {back1 + 50u} 0 {back1 + 51u} 1)
 vbit0 k0 0 pwl(0 0 {back2 + 50u} 0 {back2 + 51u} 1)
-bcode1 code1 0 v = {phase} > 1.5 ? 0 : v(k1) * v(vdd)
-bcode0 code0 0 v = {phase} > 1.5 ? 0 : v(k0) * v(vdd)
+bcode1 code1_drive 0 v = {phase} > 1.5 ? 0 : v(k1) * v(vdd)
+bcode0 code0_drive 0 v = {phase} > 1.5 ? 0 : v(k0) * v(vdd)
 
+* the code drivers have 1 kohm of output resistance: with ideal sources straight on the
+* gates, ngspice stalls its time step at some mismatch draws in the cold
+rcode1 code1_drive code1 1k
+rcode0 code0_drive code0 1k
 xdut vdd 0 vref code1 code0 pd rst_n porbod
 cload rst_n 0 1p
 bmargin margin 0 v = v(rst_n) - v(vdd) / 2

@@ -24,9 +24,13 @@ vpd pd 0 0
 * codes change only while VDD is at its top: 00, 10, 11 fast, then 00, 10, 11 slow
 vbit1 k1 0 pwl(0 0 538.261u 0 539.261u 1 1247.826u 1 1248.826u 0 2391.304u 0 2392.304u 1)
 vbit0 k0 0 pwl(0 0 893.043u 0 894.043u 1 1247.826u 1 1248.826u 0 3752.174u 0 3753.174u 1)
-bcode1 code1 0 v = {phase} > 1.5 ? 0 : v(k1) * v(vdd)
-bcode0 code0 0 v = {phase} > 1.5 ? 0 : v(k0) * v(vdd)
+bcode1 code1_drive 0 v = {phase} > 1.5 ? 0 : v(k1) * v(vdd)
+bcode0 code0_drive 0 v = {phase} > 1.5 ? 0 : v(k0) * v(vdd)
 
+* the code drivers have 1 kohm of output resistance: with ideal sources straight on the
+* gates, ngspice stalls its time step at some mismatch draws in the cold
+rcode1 code1_drive code1 1k
+rcode0 code0_drive code0 1k
 xdut vdd 0 vref code1 code0 pd rst_n porbod
 cload rst_n 0 1p
 bhalf half 0 v = v(vdd) / 2

@@ -7,16 +7,6 @@ vdd = 3.3
 
 [levels]
 por_release = 2.74
-bod00 = 2.40
-bod10 = 2.20
-bod11 = 1.99
-
-[budget]
-detector_ua = 3.5
-headroom = 0.1
-supply_ua = 15.0
-
-[timing]
-ct_w = 22.0
-ct_l = 22.0
-ramp_v_per_ms = 2.3
+bod00 = 2.35
+bod10 = 2.25
+bod11 = 2.05

@@ -7,16 +7,6 @@ vdd = 3.3
 
 [levels]
 por_release = 2.68
-bod00 = 2.47
-bod10 = 2.24
-bod11 = 1.85
-
-[budget]
-detector_ua = 4.3
-headroom = 0.1
-supply_ua = 15.0
-
-[timing]
-ct_w = 22.0
-ct_l = 22.0
-ramp_v_per_ms = 2.3
+bod00 = 2.42
+bod10 = 2.15
+bod11 = 1.96

@@ -6,17 +6,7 @@ vref = 1.0
 vdd = 3.3
 
 [levels]
-por_release = 2.67
-bod00 = 2.39
-bod10 = 2.25
-bod11 = 1.82
-
-[budget]
-detector_ua = 4.4
-headroom = 0.1
-supply_ua = 15.0
-
-[timing]
-ct_w = 22.0
-ct_l = 22.0
-ramp_v_per_ms = 2.3
+por_release = 2.90
+bod00 = 2.27
+bod10 = 2.18
+bod11 = 1.96

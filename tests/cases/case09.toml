@@ -6,17 +6,7 @@ vref = 1.0
 vdd = 3.3
 
 [levels]
-por_release = 2.65
-bod00 = 2.45
-bod10 = 2.06
-bod11 = 1.85
-
-[budget]
-detector_ua = 4.7
-headroom = 0.1
-supply_ua = 15.0
-
-[timing]
-ct_w = 22.0
-ct_l = 22.0
-ramp_v_per_ms = 2.3
+por_release = 2.60
+bod00 = 2.40
+bod10 = 2.11
+bod11 = 1.94

@@ -6,17 +6,7 @@ vref = 1.0
 vdd = 3.3
 
 [levels]
-por_release = 2.85
-bod00 = 2.31
-bod10 = 2.20
-bod11 = 1.86
-
-[budget]
-detector_ua = 4.9
-headroom = 0.1
-supply_ua = 15.0
-
-[timing]
-ct_w = 22.0
-ct_l = 22.0
-ramp_v_per_ms = 2.3
+por_release = 2.75
+bod00 = 2.35
+bod10 = 2.12
+bod11 = 2.05

@@ -6,17 +6,7 @@ vref = 1.0
 vdd = 3.3
 
 [levels]
-por_release = 2.85
-bod00 = 2.38
-bod10 = 2.15
-bod11 = 1.86
-
-[budget]
-detector_ua = 3.8
-headroom = 0.1
-supply_ua = 15.0
-
-[timing]
-ct_w = 22.0
-ct_l = 22.0
-ramp_v_per_ms = 2.3
+por_release = 2.69
+bod00 = 2.36
+bod10 = 2.29
+bod11 = 1.94

@@ -6,17 +6,7 @@ vref = 1.0
 vdd = 3.3
 
 [levels]
-por_release = 2.82
-bod00 = 2.42
-bod10 = 2.15
-bod11 = 1.94
-
-[budget]
-detector_ua = 4.8
-headroom = 0.1
-supply_ua = 15.0
-
-[timing]
-ct_w = 22.0
-ct_l = 22.0
-ramp_v_per_ms = 2.3
+por_release = 2.74
+bod00 = 2.38
+bod10 = 2.26
+bod11 = 2.03
