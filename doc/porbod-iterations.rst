@@ -388,6 +388,10 @@ the same figures on the runs that converged either way. With that option alone s
 time step on the code-0 driver, and the benches' code drivers now have 1 kohm of output resistance;
 the mismatch table of ramp and iq then ran without an error (``signoff sim signoff/porbod.toml ramp iq
 --corner tt --samples 30``, the MC figures in the column above).
+The whole run of CI on that commit then missed bod10_slow once: at sf_rl_cl, -40 C, VREF 1.02 V the slow
+code-00 cycle released at 2.560 V (2.862 V without the driver resistance), and the slow code-10 and
+code-11 cycles found no assert inside their sweeps and no release after them. A block whose slow cycles
+change with 1 kohm on gate-only inputs sits on an edge there, and the cause is not analysed yet.
 
 The MOS divider for VL
 ----------------------

@@ -325,11 +325,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="padtripsizer check",
                                      description="Size each target and judge the equations' levels against DC sweeps.")
     parser.add_argument("paths", nargs="+", metavar="PATH", help="a target TOML or a folder of them")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="cases at once (default: every core)")
+    parser.add_argument("--jobs", type=int, help="cases at once (default: every case)")
     parser.add_argument("--out", default="build/check", help="folder of the runs and check.md (default build/check)")
     parser.add_argument("--cell", metavar="NETLIST", help="netlist whose porbod must have the sizer's ports")
     args = parser.parse_args(argv)
-    if args.jobs < 1:
+    if args.jobs is not None and args.jobs < 1:
         parser.error("--jobs must be 1 or more")
 
     started = time.monotonic()
@@ -347,7 +347,9 @@ def main(argv=None):
     for path, _, error in cases:
         if error:
             print(f"padtripsizer check: {path.stem}: {error}", file=sys.stderr)
-    with ProcessPoolExecutor(max_workers=args.jobs) as pool:
+    # every case at once: each sizing runs on one core, and with one case a core the last
+    # round of cases would leave most cores idle
+    with ProcessPoolExecutor(max_workers=args.jobs or max(1, len(cases))) as pool:
         jobs = {}
         for path, target, error in cases:
             if target is None:
