@@ -386,7 +386,7 @@ CORNERS = [(process, temp, vref, res) for process in kit.PROCESSES for temp in T
 
 def corner_table(sizes, fits):
     """Predicted levels at every process, temperature, VREF end and resistor extreme."""
-    return list(zip(CORNERS, spread(predict, [(sizes, fits, *corner) for corner in CORNERS])))
+    return list(zip(CORNERS, parallel(predict, [(sizes, fits, *corner) for corner in CORNERS], ProcessPoolExecutor)))
 
 
 def worst_supply(sizes, fits):
@@ -441,7 +441,7 @@ def measured_table(sizes, fits):
     the lag of VH at 23 V/ms, for the low and the high MiM corner, up for a rising level and down for
     a falling one. Rows are ((process, temp, vref, res, cap), {key: level}, {key: lag})."""
     rows = []
-    for found in spread(corner_rows, [(sizes, fits, corner) for corner in CORNERS]):
+    for found in parallel(corner_rows, [(sizes, fits, corner) for corner in CORNERS], ProcessPoolExecutor):
         rows += found
     return rows
 
@@ -463,14 +463,6 @@ def corner_rows(sizes, fits, corner):
             moved[key] = value + lags[key] if rising else value - lags[key]
         rows.append(((*corner, cap), moved, lags))
     return rows
-
-
-def spread(function, calls):
-    """function(*call) for every call, in order, over JOBS processes."""
-    if JOBS <= 1 or len(calls) <= 1:
-        return [function(*call) for call in calls]
-    with ProcessPoolExecutor(min(JOBS, len(calls))) as pool:
-        return list(pool.map(function, *zip(*calls)))
 
 
 def windows_of(levels):
@@ -536,7 +528,7 @@ def coefficients(sizes, fits, process="tt", temp=50, vref=1.0):
               (temp, vref, 0.0, (shift, 0.0)), (temp, vref, 0.0, (-shift, 0.0)),
               (temp, vref, 0.0, (0.0, shift)), (temp, vref, 0.0, (0.0, -shift)),
               (TEMPS[-1], vref, 0.0, (0.0, 0.0)), (TEMPS[0], vref, 0.0, (0.0, 0.0))]
-    runs = spread(shifted_levels, [(sizes, fits, process, *point) for point in points])
+    runs = parallel(shifted_levels, [(sizes, fits, process, *point) for point in points], ProcessPoolExecutor)
     out = {}
     for key in WINDOWS:
         values = [run[level_name(key)] for run in runs]
@@ -565,7 +557,7 @@ def violations(sizes, fits, target, on_target=True, windows=None):
     found, slopes = model.levels()
     out = []
     for key, (low, high) in (windows or windows_of(levels)).items():
-        name = "release" if key == "por_release" else key
+        name = level_name(key)
         value = found[name]
         if value is None:
             out.append((f"{key} window: no crossing", math.inf))
@@ -604,7 +596,7 @@ def solve_width(sizes, setter, fits, target, key, bracket, steps=10):
     when the bracket holds no crossing. A size at which the equations find no level is passed over."""
     corner = target["corner"]
     goal = target["levels"][key]
-    name = "release" if key == "por_release" else key
+    name = level_name(key)
 
     def miss(log_width):
         setter(sizes, round(math.exp(log_width), 3))
@@ -651,7 +643,8 @@ def choose_length(sizes, fits, target, every=False):
     optuna.logging.set_verbosity(optuna.logging.WARNING)
     found, sampled = {}, set()
     if JOBS > 1:
-        results = spread(length_point, [(sizes, fits, target, length) for length in SWITCHED_LENGTHS])
+        results = parallel(length_point, [(sizes, fits, target, length) for length in SWITCHED_LENGTHS],
+                           ProcessPoolExecutor)
         found.update(zip(SWITCHED_LENGTHS, results))
 
     def objective(trial):
@@ -813,13 +806,13 @@ def trim(sizes, target, folder, setter, bracket, code, figure, goal, rising, sta
     return width
 
 
-def parallel(function, calls):
-    """function(*call) for every call, in order, over JOBS threads; each ngspice run is a process
-    of its own."""
+def parallel(function, calls, executor=ThreadPoolExecutor):
+    """function(*call) for every call, in order, over JOBS workers: threads for ngspice runs, each
+    a process of its own, and processes for the equations."""
     if JOBS <= 1 or len(calls) <= 1:
         return [function(*call) for call in calls]
-    with ThreadPoolExecutor(min(JOBS, len(calls))) as pool:
-        return list(pool.map(lambda call: function(*call), calls))
+    with executor(min(JOBS, len(calls))) as pool:
+        return list(pool.map(function, *zip(*calls)))
 
 
 def set_por(sizes, width):
@@ -957,7 +950,7 @@ def corner_summary(sizes, fits, windows=WINDOWS):
     rows = corner_table(sizes, fits)
     lines = ["| Level | Window | Lowest | Highest | Outside | Worst corner |", "|---|---|---|---|---|---|"]
     for key, (low, high) in windows.items():
-        name = "release" if key == "por_release" else key
+        name = level_name(key)
         found = [(values[name], where) for where, values in rows]
         missing = [where for value, where in found if value is None]
         present = [(value, where) for value, where in found if value is not None]
