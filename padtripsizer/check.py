@@ -377,7 +377,7 @@ def main(argv=None):
     return 0
 
 
-FRONT_STEP = 0.004
+FRONT_STEP = 0.002
 FRONT_FIGURES = ("por_rise", "trip00", "trip10", "trip11")
 
 
