@@ -64,7 +64,9 @@ Attempts
    size (1.5 by 1 um) instead of the 0.42 um device, whose threshold is 32 mV lower. The centred aims
    now move no level more than 30 mV from its target, and the brown-out aims go halfway back where the
    centred sizes would break the supply current, which they did (aims 2.720, 2.415, 2.165 and 1.909 V).
-   The switched composites are 4 um long and the block draws 3819 um2. This is the present design.
+   The switched composites are 4 um long and the block draws 3819 um2.
+9. As attempt 8 with the POR release aimed at the middle of its own spread without the 30 mV hold
+   (aims 2.707, 2.415, 2.165 and 1.909 V). This is the present design.
 
 Attempt 4 was found with the equations. With the fitted devices, ``padtripsizer size`` predicts the levels
 at 60 corners in about 25 s, so one size at a time was varied around attempt 3 (VL tap, input pair, base
@@ -112,6 +114,7 @@ reordered NOR neither does.
      - Attempt 6
      - Attempt 7
      - Attempt 8
+     - Attempt 9
    * - por_fast
      - 3.034 V, sf_rh_ch 125 C 1.02 (54)
      - 3.035 V, sf_rh_ch 125 C 1.02 (56)
@@ -121,6 +124,7 @@ reordered NOR neither does.
      - 3.130 V, sf_rh_ch 125 C 1.02 (90)
      - 3.065 V, sf_rh_ch 125 C 1.02 (53)
      - 3.080 V, sf_rh_ch 125 C 1.02 (65)
+     - 3.065 V, sf_rh_ch 125 C 1.02 (55)
    * - por_slow
      - 3.300 V, ff_rl_cl -40 C 0.98 (20)
      - 2.991 V, sf_rh_ch 125 C 1.02 (14)
@@ -130,6 +134,7 @@ reordered NOR neither does.
      - 3.068 V, sf_rh_ch 125 C 1.02 (51)
      - 2.427 V, fs_rl_cl -40 C 0.98 (43)
      - 2.429 V, fs_rl_cl -40 C 0.98 (42)
+     - 2.429 V, fs_rl_cl -40 C 0.98 (47)
    * - bod00_fast
      - 1.932 V, ff_rl_ch -40 C 0.98 (49)
      - 2.032 V, ff_rl_ch -40 C 0.98 (45)
@@ -138,6 +143,7 @@ reordered NOR neither does.
      - 2.148 V, fs_rl_ch -40 C 0.98 (9)
      - 2.131 V, fs_rl_ch -40 C 0.98 (8)
      - 2.142 V, ff_rl_ch -40 C 0.98 (8)
+     - 2.143 V, ff_rl_ch -40 C 0.98 (8)
      - 2.143 V, ff_rl_ch -40 C 0.98 (8)
    * - bod00_slow
      - 2.765 V, ss_rh_cl 125 C 1.02 (52)
@@ -148,6 +154,7 @@ reordered NOR neither does.
      - met
      - 2.613 V, ss_rh_cl 125 C 1.02 (4)
      - 2.622 V, ss_rh_cl 125 C 1.02 (2)
+     - 2.622 V, ss_rh_cl 125 C 1.02 (2)
    * - bod10_fast
      - 1.679 V, fs_rl_ch -40 C 0.98 (23)
      - 1.641 V, fs_rl_ch -40 C 0.98 (22)
@@ -157,6 +164,7 @@ reordered NOR neither does.
      - 1.609 V, fs_rl_ch -40 C 0.98 (21)
      - 1.529 V, fs_rl_ch -40 C 0.98 (12)
      - 1.656 V, fs_rl_ch -40 C 0.98 (14)
+     - 1.656 V, fs_rl_ch -40 C 0.98 (14)
    * - bod10_slow
      - 1.853 V, ff_rl_ch 125 C 0.98 (26)
      - 1.855 V, ff_rl_ch 125 C 0.98 (22)
@@ -164,6 +172,7 @@ reordered NOR neither does.
      - met
      - 1.887 V, fs_rl_cl -40 C 0.98 (2)
      - 1.863 V, fs_rl_ch -40 C 0.98 (2)
+     - met
      - met
      - met
    * - bod11_fast
@@ -175,6 +184,7 @@ reordered NOR neither does.
      - 1.592 V, fs_rl_ch 125 C 0.98 (28)
      - 1.518 V, fs_rl_ch -40 C 0.98 (18)
      - 1.629 V, fs_rl_ch 125 C 0.98 (12)
+     - 1.629 V, fs_rl_ch 125 C 0.98 (12)
    * - bod11_slow
      - 2.251 V, sf_rh_cl -40 C 1.02 (29)
      - 2.251 V, sf_rh_cl -40 C 1.02 (29)
@@ -184,9 +194,11 @@ reordered NOR neither does.
      - 1.672 V, ff_rl_cl 125 C 0.98 (16)
      - 2.126 V, ss_rh_cl -40 C 1.02 (16)
      - 2.131 V, ss_rh_cl -40 C 1.02 (16)
+     - 2.132 V, ss_rh_cl -40 C 1.02 (16)
    * - step10_fast
      - 0.001 V, sf_rl_cl -40 C 1.02 (10)
      - -0.000 V, sf_rl_cl -40 C 0.98 (8)
+     - met
      - met
      - met
      - met
@@ -202,6 +214,7 @@ reordered NOR neither does.
      - met
      - met
      - met
+     - met
    * - step11_fast
      - -0.008 V, fs_rl_cl -40 C 0.98 (54)
      - -0.002 V, ff_rl_ch 50 C 0.98 (52)
@@ -211,6 +224,7 @@ reordered NOR neither does.
      - -0.024 V, fs_rh_ch -40 C 0.98 (4)
      - -0.005 V, fs_rl_cl -40 C 0.98 (3)
      - -0.003 V, fs_rl_cl -40 C 0.98 (4)
+     - 0.001 V, fs_rl_cl -40 C 0.98 (4)
    * - step11_slow
      - -0.000 V, ff_rh_ch -40 C 1.02 (51)
      - -0.001 V, ff_rl_ch -40 C 0.98 (48)
@@ -220,11 +234,13 @@ reordered NOR neither does.
      - 0.013 V, fs_rl_ch -40 C 0.98 (2)
      - met
      - met
+     - met
    * - iq00
      - met
      - met
      - met
      - 15.595 uA, ff_rl_cl 125 C 1.02 (4)
+     - met
      - met
      - met
      - met
@@ -238,6 +254,7 @@ reordered NOR neither does.
      - 131.283 us, fs_rh_cl -40 C 0.98 (4)
      - 128.1 us, fs_rh_ch -40 C 0.98 (2)
      - met
+     - met
    * - delay11
      - met
      - met
@@ -247,6 +264,7 @@ reordered NOR neither does.
      - 121.449 us, fs_rh_ch -40 C 0.98 (4)
      - 116.7 us, fs_rh_ch -40 C 0.98 (2)
      - met
+     - met
    * - pd_hold
      - -0.000 V/V, ss_rl_ch -40 C 1.02 (47)
      - -0.000 V/V, sf_rh_cl 50 C 1.02 (37)
@@ -254,6 +272,7 @@ reordered NOR neither does.
      - met
      - -0.000 V/V, sf_rh_cl 50 C 0.98 (1)
      - -0.000 V/V, tt_rl_cl -40 C 0.98 (5)
+     - met
      - met
      - met
    * - por_pd
@@ -265,6 +284,7 @@ reordered NOR neither does.
      - 3.130 V, sf_rh_ch 125 C 1.02 (55)
      - 3.3 V, no release, fs_rl_cl 125 C 0.98 (47)
      - 3.3 V, fs 125 C and ss_rl -40 C, no release (52)
+     - 3.300 V, ss_rl_cl -40 C 0.98 (50)
    * - por_fast_mc
      - 2.974 V, tt 125 C sample 23 (8)
      - met
@@ -274,6 +294,7 @@ reordered NOR neither does.
      - 3.088 V, tt 125 C sample 9 (19)
      - 2.998 V, tt 125 C sample 19 (8)
      - 3.051 V, tt 125 C sample 4 (23)
+     - 3.031 V, tt 125 C sample 22 (24)
    * - por_slow_mc
      - 2.534 V, tt 125 C sample 20 (1)
      - 2.344 V, tt 125 C sample 8 (1)
@@ -283,10 +304,12 @@ reordered NOR neither does.
      - 3.030 V, tt 125 C sample 9 (7)
      - 2.526 V, tt -40 C sample 9 (1)
      - 2.993 V, tt 125 C sample 4 (10)
+     - 2.973 V, tt 125 C sample 22 (9)
    * - bod10_fast_mc
      - met
      - met
      - 1.917 V, tt -40 C sample 28 (2)
+     - met
      - met
      - met
      - met
@@ -301,9 +324,11 @@ reordered NOR neither does.
      - 1.688 V, tt 125 C sample 30 (2)
      - met
      - met
+     - met
    * - bod11_slow_mc
      - 2.142 V, tt -40 C sample 6 (24)
      - 2.135 V, tt -40 C sample 3 (26)
+     - met
      - met
      - met
      - met
@@ -319,9 +344,11 @@ reordered NOR neither does.
      - met
      - met
      - met
+     - met
    * - step11_slow_mc
      - -0.000 V, tt -40 C sample 30 (17)
      - -0.000 V, tt -40 C sample 19 (11)
+     - met
      - met
      - met
      - met
@@ -337,6 +364,7 @@ reordered NOR neither does.
      - met
      - met
      - met
+     - met
    * - sizing_accuracy
      - not built
      - not built
@@ -346,6 +374,7 @@ reordered NOR neither does.
      - 2 cases, tt (1)
      - 0 cases, tt (1)
      - 13 of 20
+     - 14 of 20
 
 Attempt 6 is kept. It is the first attempt that meets the supply current (iq00 at 14.26 uA at most,
 ff_rl_cl, 125 C) and brings every collapse with PD high back to a release. Against attempt 4 it loses
@@ -390,8 +419,22 @@ the mismatch table of ramp and iq then ran without an error (``signoff sim signo
 --corner tt --samples 30``, the MC figures in the column above).
 The whole run of CI on that commit then missed bod10_slow once: at sf_rl_cl, -40 C, VREF 1.02 V the slow
 code-00 cycle released at 2.560 V (2.862 V without the driver resistance), and the slow code-10 and
-code-11 cycles found no assert inside their sweeps and no release after them. A block whose slow cycles
-change with 1 kohm on gate-only inputs sits on an edge there, and the cause is not analysed yet.
+code-11 cycles found no assert inside their sweeps and no release after them. The cause was found with the deck of that run at that corner: at 2.029 ms, while the BOD trigger
+switched on the slow code-00 recovery, ngspice took a 1.5 ns step onto a solution with VH at -29 V and
+VL at 139 V, where the kit's res_xhigh_po model has a negative resistance (its voltage coefficient
+term grows with the square of the voltage across the body). The latch then reported a release at
+2.560 V and the rest of the run was lost. The same deck without the driver resistance, without
+noopiter, with the default truncation tolerance or at a 0.1 us step stays on the rails and gives
+2.422, 2.259 and 2.123 V for codes 00, 10 and 11, which is why the block itself is not at fault. The ramp
+testbench now runs a transient again at half the step when VH and VL together leave twice the top of
+VDD, and voids the run when the second one leaves it too.
+
+Attempt 9 is kept. Its whole run (``make signoff`` on the work tree of the commit that brought it in,
+spec items in 3185 s, 53 min 52 s in all while other simulations shared the cores) meets bod10_slow
+again; no ramp run left the rails, so the guard above did not fire. The release aim of 2.707 V brings
+por_fast to 55 values outside against 65 in attempt 8, with the same spread (2.534 to 3.065 V), and
+sizing_accuracy to 14 of 20. por_pd still has no release after the collapse with PD high at all eight
+fs, 125 C points and at three ss, -40 C points.
 
 The MOS divider for VL
 ----------------------

@@ -492,11 +492,16 @@ def worst_margins(rows, offsets=None, windows=WINDOWS):
 
 
 def centred_aims(aims, margins, windows=WINDOWS):
-    """Aims moved so that the measured spread of each level sits in the middle of its window, by
-    ON_TARGET at most, then pulled apart where two neighbouring levels come closer than AIM_STEP."""
+    """Aims moved so that the measured spread of each level sits in the middle of its window, a
+    brown-out level by ON_TARGET at most, then pulled apart where two neighbouring levels come
+    closer than AIM_STEP."""
     # the equations miss the cold trips of the BOD trigger (tests/misses.md), so their spread
-    # moves a level no further from its target than the sizing allows anyway
+    # moves a brown-out level no further from its target than the sizing allows anyway; the
+    # release comes from the POR trigger, whose spread follows VSG of M1, and goes where its
+    # spread puts it
     def held(key, value):
+        if key == "por_release":
+            return value
         return min(max(value, aims[key] - ON_TARGET), aims[key] + ON_TARGET)
 
     moved = dict(aims)
@@ -978,8 +983,8 @@ def report(target_path, sizes, simulated, predicted, devices, target, fits=None,
              f"Square-law figures of the detector sizing: K'n {devices.kn * 1e6:.1f} uA/V2, Vtn {devices.vtn:.3f} V, "
              f"K'p {devices.kp * 1e6:.1f} uA/V2, |Vtp| {devices.vtp:.3f} V.", "",
              "The aim is the level at the target's corner that centres the measured spread of the level in "
-             "its window (the table of measured margins below), within 30 mV of the target, and the trims aim at "
-             "it. Where the centred sizes would break a constraint, the brown-out aims go halfway back, and then "
+             f"its window (the table of measured margins below), a brown-out level within {ON_TARGET * 1000:.0f} mV of "
+             "its target, and the trims aim at it. Where the centred sizes would break a constraint, the brown-out aims go halfway back, and then "
              "every target stays its aim.", "",
              "| Level | Target | Aim | Equations | ngspice |", "|---|---|---|---|---|"]
     def show(value):

@@ -39,14 +39,18 @@ def pulses(windows, node):
     return f"v{node} {node} vss pwl({' '.join(points)})"
 
 
-def stand_in(levels=CROSSINGS, release=RELEASE, por_fall=POR_FALL, high=(), low=(), dip_low=(), pob_low=()):
+def stand_in(levels=CROSSINGS, release=RELEASE, por_fall=POR_FALL, high=(), low=(), dip_low=(), pob_low=(),
+             wild=(), dip_wild=(), wild_by=0.0):
     """Ideal porbod: a hysteretic level detector on VDD with its assert level picked by CODE.
 
     The detector output moves linearly across a 20 mV band around each level, so every edge is
     resolved to well under 1 mV at 23 V/ms. Its latch changes state only at the far side of a
     band, where both branches give the same output, so the output never jumps. The windows
     force RST_N high or low over stretches of the first transient (high, low) or the
-    shallow-dip transient (dip_low), or hold POB low (pob_low), to remove or add edges.
+    shallow-dip transient (dip_low), or hold POB low (pob_low), to remove or add edges. VH and VL
+    follow VDD at 0.45 and 0.40 of it, and inside the windows of wild (first transient) or dip_wild
+    (shallow-dip transient) VL stands wild_by volts over the bench's guard, twice the top of VDD
+    less VH.
     """
     one = "(v(code1, vss) > v(vdd, vss) / 2)"
     zero = "(v(code0, vss) > v(vdd, vss) / 2)"
@@ -57,6 +61,11 @@ def stand_in(levels=CROSSINGS, release=RELEASE, por_fall=POR_FALL, high=(), low=
         pulses(low, "low"),
         pulses(dip_low, "diplow"),
         pulses(pob_low, "poblow"),
+        pulses(wild, "wildfirst"),
+        pulses(dip_wild, "wilddip"),
+        "bwild wild vss v = (2 - {phase}) * v(wildfirst, vss) + ({phase} - 1) * v(wilddip, vss)",
+        "bvh vh vss v = 0.45 * v(vdd, vss)",
+        f"bvl vl vss v = 0.40 * v(vdd, vss) + v(wild, vss) * ({2 * 3.3 - 0.45 * 3.3 + wild_by} - 0.40 * v(vdd, vss))",
         "bforce force vss v = (2 - {phase}) * (v(high, vss) - v(low, vss)) - ({phase} - 1) * v(diplow, vss)",
         "bout rst_n vss v = v(vdd, vss) * min(max(v(gate, vss) + v(force, vss), 0), 1)",
         f"bpob pob vss v = v(vdd, vss) * max(1 - {BAND.format(por_fall)} - v(poblow, vss), 0)",
@@ -199,3 +208,25 @@ def test_dip_that_stays_above_the_cycle_threshold_prints_a_failing_release(tmp_p
     folder = tmp_path / "high-dip"
     spice.run(text, folder, expect=FIGURES, name="ramp", may_fail=MAY_FAIL)
     assert printed(folder, "por_slow")[-1] == pytest.approx(3.3, abs=LEVEL)
+
+
+# the guard of the bench against a solution of the kit's resistor model far outside the rails;
+# a window at the top of VDD in the first transient or in the shallow-dip transient
+@pytest.mark.parametrize("where", ["wild", "dip_wild"])
+def test_detector_just_inside_twice_the_top_keeps_its_levels(tmp_path, ngspice, where):
+    folder = tmp_path / "inside"
+    values = run(folder, **{where: [(200, 205)]}, wild_by=-0.01)
+    assert values["bod00_fast"] == pytest.approx(CROSSINGS["00"], abs=LEVEL)
+    assert "runs again" not in (folder / "ramp.log").read_text()
+
+
+@pytest.mark.parametrize("where", ["wild", "dip_wild"])
+def test_detector_just_past_twice_the_top_voids_the_run(tmp_path, ngspice, where):
+    # the stand-in is the same at the shorter step, so the second run leaves the rails too
+    folder = tmp_path / "past"
+    with pytest.raises(SimulationError):
+        run(folder, **{where: [(200, 205)]}, wild_by=0.01)
+    first, dip = ("the first transient", "the shallow dip")[::1 if where == "wild" else -1]
+    log = (folder / "ramp.log").read_text()
+    assert f"{first} took VH and VL past twice the top of VDD" in log
+    assert f"{dip} took VH and VL" not in log

@@ -149,3 +149,17 @@ def test_aims_keep_their_steps_apart():
         moved["bod10"] = 2.15
     moved = size.centred_aims(aims, size.worst_margins(rows))
     assert moved["bod00"] - moved["bod10"] == pytest.approx(size.AIM_STEP)
+
+
+def test_release_aim_centres_its_spread_past_the_on_target_tolerance():
+    aims = {"por_release": 2.75, "bod00": 2.40, "bod10": 2.15, "bod11": 1.90}
+    rows = table(2.40, 2.40)
+    # release spread 2.60 to 3.00 in 2.55 to 2.95: centring asks 50 mV down, more than ON_TARGET
+    for low_or_high, value in zip((0, -1), (2.60, 3.00)):
+        rows[low_or_high][1]["por_release"] = value
+    moved = size.centred_aims(aims, size.worst_margins(rows))
+    assert moved["por_release"] == pytest.approx(2.70)
+    # and 2.50 to 2.90 the other way up
+    for low_or_high, value in zip((0, -1), (2.50, 2.90)):
+        rows[low_or_high][1]["por_release"] = value
+    assert size.centred_aims(aims, size.worst_margins(rows))["por_release"] == pytest.approx(2.80)

@@ -48,6 +48,21 @@ bmargin margin 0 v = v(rst_n) - v(half)
 set noaskquit
 tran 0.1u 5390u 0 0.2u
 
+* the kit's res_xhigh_po turns its resistance negative a hundred volts out, and ngspice has
+* taken a 1.5 ns step onto that solution (VH at -29 V and VL at 139 V, sf_rl_cl, -40 C, VREF
+* 1.02 V, extracted netlist of attempt 8); a run whose detector nodes leave twice the top of
+* VDD is made again at half the step, and voids itself where that one leaves it too
+let wild = vecmax(abs(v(xdut.vh)) + abs(v(xdut.vl))) - 2 * vecmax(v(vdd))
+if wild > 0
+  echo the first transient took VH and VL past twice the top of VDD and runs again at a 0.1 us step
+  tran 0.1u 5390u 0 0.1u
+  let wild = vecmax(abs(v(xdut.vh)) + abs(v(xdut.vl))) - 2 * vecmax(v(vdd))
+  if wild > 0
+    meas tran wild_run when v(vdd)=-1
+    print wild_run
+  end
+end
+
 * cycle starts: each fall of VDD through 3.0 V; the last cycle ends with the run
 meas tran t_up when v(vdd)=0.9 rise=1
 let t_f = vector(8)
@@ -172,6 +187,16 @@ alterparam phase = 2
 alterparam dip = $&dip
 reset
 tran 0.1u 1500u 0 0.2u
+let wild = vecmax(abs(v(xdut.vh)) + abs(v(xdut.vl))) - 2 * vecmax(v(vdd))
+if wild > 0
+  echo the shallow dip took VH and VL past twice the top of VDD and runs again at a 0.1 us step
+  tran 0.1u 1500u 0 0.1u
+  let wild = vecmax(abs(v(xdut.vh)) + abs(v(xdut.vl))) - 2 * vecmax(v(vdd))
+  if wild > 0
+    meas tran wild_run when v(vdd)=-1
+    print wild_run
+  end
+end
 meas tran t_u2 when v(vdd)=0.9 rise=1
 * the dip starts falling at a fixed time, so a dip that stays above 3.0 V still
 * has its start

@@ -9,3 +9,4 @@ a change that mends them shows up as an unexpected pass.
 | tests/test_spread.py::test_temperature_slope_of_code_11_matches_ngspice | `make test` on the sizes of attempt 7 | The BOD trigger's own code-11 trip (detector and triggers alone, DC) falls by 2.37 mV/K from -40 to 125 C at tt in ngspice and by 0.55 mV/K by the equations. In ngspice the trips of all three codes rise in the cold and nearly meet (2.421, 2.406 and 2.339 V at tt, -40 C, against 2.414, 2.189 and 1.943 V at 50 C), while the equations keep the codes apart (2.307, 2.130 and 1.878 V at -40 C). The composites' fits do not follow the trigger that far into weak inversion. |
 | finding 13 of the detector review (no test) | not built | The divider's current at 3.6 V, ff, 125 C and its lag on a 23 V/ms fall have no test, because VL is still the tap of R1: the MOS divider that was tried widened the level spread with this BOD trigger and was not taken ("porbod over the corners", attempt 7). |
 | finding T of the detector review (no test) | not built | The BOD trigger's own share of the NMOS threshold (0.82 in the scratch sweeps of attempt 7) has no test of its own. The size report gives it only inside the NMOS term of each level, and tests/test_spread.py checks the M2 term alone. |
+| the pd, slow and iq testbenches (no test) | not built | Only the ramp testbench runs a transient again at half its step when VH and VL leave twice the top of VDD, the solution of the kit's resistor model far outside the rails that ngspice once took there (porbod over the corners, attempt 9). The pd, slow and iq testbenches, the sizer's trim decks and the cases sweeps would report such a run as a measured figure. |
