@@ -66,7 +66,10 @@ Attempts
    centred sizes would break the supply current, which they did (aims 2.720, 2.415, 2.165 and 1.909 V).
    The switched composites are 4 um long and the block draws 3819 um2.
 9. As attempt 8 with the POR release aimed at the middle of its own spread without the 30 mV hold
-   (aims 2.707, 2.415, 2.165 and 1.909 V). This is the present design.
+   (aims 2.707, 2.415, 2.165 and 1.909 V).
+10. As attempt 9 with the capacitor of the collapse circuit (XCC, the charge that cm dumps onto cr)
+    6 by 6 um instead of 4 by 4 um. The sizer then trims the hold's pull-down 1.45 um long (1.53 um
+    before) and the block draws 3876 um2. This is the present design.
 
 Attempt 4 was found with the equations. With the fitted devices, ``padtripsizer size`` predicts the levels
 at 60 corners in about 25 s, so one size at a time was varied around attempt 3 (VL tap, input pair, base
@@ -115,6 +118,7 @@ reordered NOR neither does.
      - Attempt 7
      - Attempt 8
      - Attempt 9
+     - Attempt 10
    * - por_fast
      - 3.034 V, sf_rh_ch 125 C 1.02 (54)
      - 3.035 V, sf_rh_ch 125 C 1.02 (56)
@@ -125,6 +129,7 @@ reordered NOR neither does.
      - 3.065 V, sf_rh_ch 125 C 1.02 (53)
      - 3.080 V, sf_rh_ch 125 C 1.02 (65)
      - 3.065 V, sf_rh_ch 125 C 1.02 (55)
+     - 3.064 V, sf_rh_ch 125 C 1.02 (54)
    * - por_slow
      - 3.300 V, ff_rl_cl -40 C 0.98 (20)
      - 2.991 V, sf_rh_ch 125 C 1.02 (14)
@@ -135,6 +140,7 @@ reordered NOR neither does.
      - 2.427 V, fs_rl_cl -40 C 0.98 (43)
      - 2.429 V, fs_rl_cl -40 C 0.98 (42)
      - 2.429 V, fs_rl_cl -40 C 0.98 (47)
+     - 2.411 V, fs_rl_cl -40 C 0.98 (42)
    * - bod00_fast
      - 1.932 V, ff_rl_ch -40 C 0.98 (49)
      - 2.032 V, ff_rl_ch -40 C 0.98 (45)
@@ -145,6 +151,7 @@ reordered NOR neither does.
      - 2.142 V, ff_rl_ch -40 C 0.98 (8)
      - 2.143 V, ff_rl_ch -40 C 0.98 (8)
      - 2.143 V, ff_rl_ch -40 C 0.98 (8)
+     - 2.158 V, ff_rl_ch -40 C 0.98 (7)
    * - bod00_slow
      - 2.765 V, ss_rh_cl 125 C 1.02 (52)
      - 2.704 V, ss_rh_cl 125 C 1.02 (47)
@@ -155,6 +162,7 @@ reordered NOR neither does.
      - 2.613 V, ss_rh_cl 125 C 1.02 (4)
      - 2.622 V, ss_rh_cl 125 C 1.02 (2)
      - 2.622 V, ss_rh_cl 125 C 1.02 (2)
+     - met
    * - bod10_fast
      - 1.679 V, fs_rl_ch -40 C 0.98 (23)
      - 1.641 V, fs_rl_ch -40 C 0.98 (22)
@@ -165,6 +173,7 @@ reordered NOR neither does.
      - 1.529 V, fs_rl_ch -40 C 0.98 (12)
      - 1.656 V, fs_rl_ch -40 C 0.98 (14)
      - 1.656 V, fs_rl_ch -40 C 0.98 (14)
+     - 1.603 V, fs_rl_cl -40 C 0.98 (14)
    * - bod10_slow
      - 1.853 V, ff_rl_ch 125 C 0.98 (26)
      - 1.855 V, ff_rl_ch 125 C 0.98 (22)
@@ -172,6 +181,7 @@ reordered NOR neither does.
      - met
      - 1.887 V, fs_rl_cl -40 C 0.98 (2)
      - 1.863 V, fs_rl_ch -40 C 0.98 (2)
+     - met
      - met
      - met
      - met
@@ -185,6 +195,7 @@ reordered NOR neither does.
      - 1.518 V, fs_rl_ch -40 C 0.98 (18)
      - 1.629 V, fs_rl_ch 125 C 0.98 (12)
      - 1.629 V, fs_rl_ch 125 C 0.98 (12)
+     - 1.601 V, fs_rl_cl -40 C 0.98 (24)
    * - bod11_slow
      - 2.251 V, sf_rh_cl -40 C 1.02 (29)
      - 2.251 V, sf_rh_cl -40 C 1.02 (29)
@@ -195,9 +206,11 @@ reordered NOR neither does.
      - 2.126 V, ss_rh_cl -40 C 1.02 (16)
      - 2.131 V, ss_rh_cl -40 C 1.02 (16)
      - 2.132 V, ss_rh_cl -40 C 1.02 (16)
+     - 1.675 V, fs_rl_ch 125 C 0.98 (16)
    * - step10_fast
      - 0.001 V, sf_rl_cl -40 C 1.02 (10)
      - -0.000 V, sf_rl_cl -40 C 0.98 (8)
+     - met
      - met
      - met
      - met
@@ -215,6 +228,7 @@ reordered NOR neither does.
      - met
      - met
      - met
+     - met
    * - step11_fast
      - -0.008 V, fs_rl_cl -40 C 0.98 (54)
      - -0.002 V, ff_rl_ch 50 C 0.98 (52)
@@ -225,6 +239,7 @@ reordered NOR neither does.
      - -0.005 V, fs_rl_cl -40 C 0.98 (3)
      - -0.003 V, fs_rl_cl -40 C 0.98 (4)
      - 0.001 V, fs_rl_cl -40 C 0.98 (4)
+     - -0.008 V, fs_rl_ch -40 C 0.98 (4)
    * - step11_slow
      - -0.000 V, ff_rh_ch -40 C 1.02 (51)
      - -0.001 V, ff_rl_ch -40 C 0.98 (48)
@@ -235,11 +250,13 @@ reordered NOR neither does.
      - met
      - met
      - met
+     - met
    * - iq00
      - met
      - met
      - met
      - 15.595 uA, ff_rl_cl 125 C 1.02 (4)
+     - met
      - met
      - met
      - met
@@ -255,6 +272,7 @@ reordered NOR neither does.
      - 128.1 us, fs_rh_ch -40 C 0.98 (2)
      - met
      - met
+     - 131.4 us, fs_rh_ch -40 C 0.98 (4)
    * - delay11
      - met
      - met
@@ -265,6 +283,7 @@ reordered NOR neither does.
      - 116.7 us, fs_rh_ch -40 C 0.98 (2)
      - met
      - met
+     - 120.9 us, fs_rl_ch -40 C 0.98 (4)
    * - pd_hold
      - -0.000 V/V, ss_rl_ch -40 C 1.02 (47)
      - -0.000 V/V, sf_rh_cl 50 C 1.02 (37)
@@ -272,6 +291,7 @@ reordered NOR neither does.
      - met
      - -0.000 V/V, sf_rh_cl 50 C 0.98 (1)
      - -0.000 V/V, tt_rl_cl -40 C 0.98 (5)
+     - met
      - met
      - met
      - met
@@ -285,6 +305,7 @@ reordered NOR neither does.
      - 3.3 V, no release, fs_rl_cl 125 C 0.98 (47)
      - 3.3 V, fs 125 C and ss_rl -40 C, no release (52)
      - 3.300 V, ss_rl_cl -40 C 0.98 (50)
+     - 3.064 V, sf_rh_ch 125 C 1.02 (38)
    * - por_fast_mc
      - 2.974 V, tt 125 C sample 23 (8)
      - met
@@ -295,6 +316,7 @@ reordered NOR neither does.
      - 2.998 V, tt 125 C sample 19 (8)
      - 3.051 V, tt 125 C sample 4 (23)
      - 3.031 V, tt 125 C sample 22 (24)
+     - 3.013 V, tt 125 C sample 1 (11)
    * - por_slow_mc
      - 2.534 V, tt 125 C sample 20 (1)
      - 2.344 V, tt 125 C sample 8 (1)
@@ -305,10 +327,12 @@ reordered NOR neither does.
      - 2.526 V, tt -40 C sample 9 (1)
      - 2.993 V, tt 125 C sample 4 (10)
      - 2.973 V, tt 125 C sample 22 (9)
+     - 2.956 V, tt 125 C sample 1 (3)
    * - bod10_fast_mc
      - met
      - met
      - 1.917 V, tt -40 C sample 28 (2)
+     - met
      - met
      - met
      - met
@@ -325,9 +349,11 @@ reordered NOR neither does.
      - met
      - met
      - met
+     - met
    * - bod11_slow_mc
      - 2.142 V, tt -40 C sample 6 (24)
      - 2.135 V, tt -40 C sample 3 (26)
+     - met
      - met
      - met
      - met
@@ -345,9 +371,11 @@ reordered NOR neither does.
      - met
      - met
      - met
+     - met
    * - step11_slow_mc
      - -0.000 V, tt -40 C sample 30 (17)
      - -0.000 V, tt -40 C sample 19 (11)
+     - met
      - met
      - met
      - met
@@ -365,6 +393,7 @@ reordered NOR neither does.
      - met
      - met
      - met
+     - met
    * - sizing_accuracy
      - not built
      - not built
@@ -375,6 +404,7 @@ reordered NOR neither does.
      - 0 cases, tt (1)
      - 13 of 20
      - 14 of 20
+     - 15 of 20
 
 Attempt 6 is kept. It is the first attempt that meets the supply current (iq00 at 14.26 uA at most,
 ff_rl_cl, 125 C) and brings every collapse with PD high back to a release. Against attempt 4 it loses
@@ -435,6 +465,26 @@ again; no ramp run left the rails, so the guard above did not fire. The release 
 por_fast to 55 values outside against 65 in attempt 8, with the same spread (2.534 to 3.065 V), and
 sizing_accuracy to 14 of 20. por_pd still has no release after the collapse with PD high at all eight
 fs, 125 C points and at three ss, -40 C points.
+
+At fs_rl_cl, 125 C, VREF 0.98 V the collapse circuit fires near 1.1 V of VDD, but cm only lifts cr,
+and with it the gate of XCQ, to about 0.8 V, which does not overcome the latch's PMOS at that VDD. Four
+changes were tried there, at fs, 125 C, sf, 125 C, ff, 125 C and ss, -40 C on the extracted netlist
+(``signoff sim signoff/porbod.toml pd`` at each point). XCQ three times as wide (6 um) releases at
+fs, 125 C but raises ipd to 180 nA at sf, 125 C, because cr rests at 0.4 to 0.6 V in power-down and
+XCQ leaks from q. XCR with its gate on VDD instead of a diode holds cr at 0 V at rest (ipd 0.3 to 20
+nA) and then never resets at any of the four points. A stronger diode (0.42 by 4 or by 8 um) lowers
+the peak on cr as well and resets only at ff, 125 C. XCC 6 by 6 um, with the rest as in attempt 9,
+resets at fs, 125 C and ss, -40 C and keeps ipd at 32 to 61 nA there, and became attempt 10.
+
+Attempt 10 is kept, although it gives back two rows. Its whole run (``make signoff`` on the work tree
+on top of revision 4dafdc4, the tree of the commit that brought it in, spec items in 2859 s, 48 min 26
+s in all) resets and releases after every collapse with PD high (por_pd now misses only where the
+release itself does) and meets bod00_slow, and the mismatch rows of the release drop to 11 and 3
+values outside. The trim of the hold moved with the new capacitor, and at fs, -40 C codes 10 and 11
+again wait for the hold on the 23 V/ms fall (delay10 131.4 us and delay11 120.9 us at four points
+each, as in attempt 7), and bod11_fast has 24 values outside against 12. A collapse that leaves the
+microcontroller running is the worse failure, so the trade is taken; the hold at fs, -40 C is the next
+change. sizing_accuracy is 15 of 20.
 
 The MOS divider for VL
 ----------------------
@@ -546,3 +596,10 @@ In the whole run of attempt 6 every por_pd point has a release after the collaps
 outside lie where por_fast and por_slow miss too (47 above 2.95 V at sf and ss, 125 C, and 8 down to
 2.523 V at fs, -40 C). The power-down current is 101.6 nA at most (sf_rl_cl, 125 C, 3.6 V), against
 15.1 nA in attempt 4, because XCQ mirrors the leakage of XCP at 125 C.
+
+3. Attempts 7 to 9 lost the reset again at all eight fs, 125 C points and at up to three ss, -40 C
+   points on the extracted netlist. XCC 6 by 6 um (attempt 10) stores more charge on cm, so that cr
+   and the gate of XCQ rise further when XCP opens, and every point resets and releases in the whole
+   run of attempt 10. The collapse level at tt, 50 C is 1.70 V of VDD on a fall from 3.3 V
+   (collapse_typ), and the power-down current is 61.2 nA at most (ipd, ff_rh_ch, 125 C, 3.6 V),
+   against 102.0 nA in attempt 9 (sf_rh_cl, 125 C).

@@ -36,7 +36,9 @@ DEVICES = {
               "set_pullup": {"w": 0.42, "l": 20.0},
               "hold": {"ws": 0.42, "ls": 0.5, "wp": 0.42, "lp": 20.0, "wn": 0.42, "ln": 4.0,
                        "wq": 2.0, "lq": 0.5},
-              "collapse": {"ws": 0.42, "ls": 1.0, "wp": 1.0, "lp": 0.5, "wc": 4.0, "lc": 4.0,
+              # cm must carry enough charge to lift cr over the threshold of XCQ at fs, 125 C on the
+              # extracted netlist; at 4 by 4 um the latch stayed released after a collapse there
+              "collapse": {"ws": 0.42, "ls": 1.0, "wp": 1.0, "lp": 0.5, "wc": 6.0, "lc": 6.0,
                            "wr": 0.42, "lr": 20.0, "wg": 0.42, "lg": 0.5, "wq": 2.0, "lq": 0.5}},
 }
 
