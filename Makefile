@@ -9,12 +9,12 @@ GDS := build/gds/porbod.gds
 # because a copied tree (a planted fault) must use its own sources
 PADTRIP := $(PY) -m padtripsizer.cli
 
-.PHONY: all venv fit size netlist layout rings gds test cases check m1-turnon schematic-table crossings signoff clean
+.PHONY: all venv fit size netlist layout rings gds views built-views datasheet test cases check m1-turnon schematic-table crossings signoff clean
 .DELETE_ON_ERROR:
 
 all: $(STAMP)
 	$(MAKE) --no-print-directory size
-	$(MAKE) --no-print-directory netlist gds
+	$(MAKE) --no-print-directory netlist gds built-views
 
 venv: $(STAMP)
 
@@ -41,6 +41,17 @@ rings: $(STAMP)
 	$(PADTRIP) rings $(GDS)
 
 gds: layout rings
+
+# the committed LEF and Verilog; make builds the same into build/views, and sign-off compares them
+views: $(STAMP)
+	$(PADTRIP) views
+
+built-views: $(STAMP)
+	$(PADTRIP) views --out build/views
+
+# from the values and the run record that make signoff keeps
+datasheet: $(STAMP)
+	$(PADTRIP) datasheet
 
 test: $(STAMP)
 	$(PY) -m pytest
@@ -71,6 +82,8 @@ crossings: $(STAMP) gds
 signoff:
 	status=0; signoff run signoff/porbod.toml || status=$$?; \
 	mkdir -p build && cp build/signoff/porbod/spec/values.csv build/values.csv || [ $$status -ne 0 ] || status=1; \
+	printf 'revision = %s\ncommand = signoff run signoff/porbod.toml\nfinished = %s\n' \
+	  "$$(git describe --always --dirty)" "$$(date -u '+%Y-%m-%d %H:%M UTC')" > build/values.run; \
 	exit $$status
 
 clean:

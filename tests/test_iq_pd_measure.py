@@ -14,12 +14,15 @@ CONFIG = tomllib.loads((ROOT / "signoff" / "porbod.toml").read_text())
 LIMITS = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "porbod.limits.toml").read_text())["spec"]}
 SUPPLY = ".param vdd=3.3 vref=1.0"
 VDD = 3.3
-MAY_FAIL = {"iq": [], "pd": ["t_rel", "t_as"]}
+MAY_FAIL = {"iq": [], "pd": ["t_rel", "t_as", "t_unmask", "t_reset"]}
 
 # stand-in levels in V, as in the ramp test
 CROSSINGS = {"00": 2.40, "10": 2.15, "11": 1.90}
 RELEASE = 2.75
 LEVEL = 0.005
+
+# stand-in blanking after the first PD pulse, in us
+BLANKING = 12.0
 
 # bench slopes in V/us
 FAST = 0.023
@@ -53,13 +56,15 @@ def windows(spans, node):
     return f"v{node} {node} vss pwl({' '.join(points)})"
 
 
-def stand_in(currents=(10e-6, 8e-6, 6e-6), sleeping=100e-9, release=RELEASE, first=(), second=None):
+def stand_in(currents=(10e-6, 8e-6, 6e-6), sleeping=100e-9, release=RELEASE, first=(), second=None,
+             blanking=BLANKING):
     """Ideal porbod: the ramp test's hysteretic detector, and a supply current set by CODE and PD.
 
     The current is drawn from VDD by a behavioural source, currents[0..2] for codes 00, 10
     and 11 and sleeping with PD high, blended linearly over the input edges. The spans add
     their value to RST_N over VDD, clipped to 0..1: first over the first transient, second
     over the second (pd bench only; None leaves the stand-in without the phase parameter).
+    The mask (maskb low) covers the first PD pulse and the blanking after it.
     """
     share = "min(max(v({}, vss) / max(v(vdd, vss), 0.1), 0), 1)"
     one, zero, asleep = share.format("code1"), share.format("code0"), share.format("pd")
@@ -77,6 +82,8 @@ def stand_in(currents=(10e-6, 8e-6, 6e-6), sleeping=100e-9, release=RELEASE, fir
         f"bforce force vss v = {force}",
         "bout rst_n vss v = v(vdd, vss) * min(max(v(gate, vss) + v(force, vss), 0), 1)",
         f"bdraw vdd vss i = {asleep} * {sleeping} + (1 - {asleep}) * ({active})",
+        windows([(schedule()["sleep0"], schedule()["wake0"] + blanking, 1)], "masked"),
+        "bmaskb maskb vss v = v(vdd, vss) * (1 - v(masked, vss))",
         ".ends",
     ])
 
@@ -168,6 +175,11 @@ def test_pd_clean_figures(tmp_path, ngspice):
     # power-up with PD high, the release after the collapse and the brown-out after wake-up
     assert printed(folder, "pd", "por_pd") == pytest.approx([RELEASE] * 3, abs=LEVEL)
 
+    # the stand-in has no power-down of its own, so the collapse asserts at the code-00 level
+    # PD falls over 1 us, and the blanking counts from the middle of that edge
+    assert values["blanking"] == pytest.approx(BLANKING - 0.5, abs=0.1)
+    assert values["collapse"] == pytest.approx(CROSSINGS["00"], abs=LEVEL)
+
 
 def test_pd_dips_early_release_and_collapse(tmp_path, ngspice):
     times = schedule()
@@ -197,6 +209,9 @@ def test_pd_dips_early_release_and_collapse(tmp_path, ngspice):
     assert releases == pytest.approx([2.3, VDD, RELEASE], abs=LEVEL)
     assert [passes("por_pd", release) for release in releases] == [False, False, True]
 
+    # no reset during the collapse prints its lowest VDD
+    assert values["collapse"] == pytest.approx(0.6, abs=LEVEL)
+
 
 def test_pd_missing_release_and_brown_out_after_wake_up(tmp_path, ngspice):
     times = schedule()
@@ -214,3 +229,28 @@ def test_pd_missing_release_and_brown_out_after_wake_up(tmp_path, ngspice):
     releases = printed(folder, "pd", "por_pd")
     assert releases == pytest.approx([VDD, RELEASE, VDD, VDD], abs=LEVEL)
     assert [passes("por_pd", release) for release in releases] == [False, True, False, False]
+
+
+@pytest.mark.parametrize("blanking, printed_as", [(100.4, 99.9), (100.6, 100.0)])
+def test_blanking_inside_and_past_its_window(tmp_path, ngspice, blanking, printed_as):
+    values = run("pd", tmp_path / "blanking", blanking=blanking)
+    assert values["blanking"] == pytest.approx(printed_as, abs=0.1)
+
+
+def test_pd_at_the_power_down_row_supply_measures_only_the_first_pulse(tmp_path, ngspice):
+    # the schedule scales with the supply, and only the power-down current row runs at 3.6 V
+    text = deck("pd", sleeping=150e-9).replace(SUPPLY, ".param vdd=3.6 vref=1.0")
+    folder = tmp_path / "current-only"
+    values = run("pd", folder, text=text)
+    assert values["ipd"] == pytest.approx(150, rel=1e-3)
+    assert printed(folder, "pd", "pd_hold") == pytest.approx([1.0], abs=1e-3)
+    assert "por_pd" not in values
+
+
+def test_pd_just_under_the_power_down_row_supply_runs_whole(tmp_path, ngspice):
+    text = deck("pd").replace(SUPPLY, ".param vdd=3.44 vref=1.0")
+    folder = tmp_path / "whole"
+    values = run("pd", folder, text=text)
+    assert len(printed(folder, "pd", "pd_hold")) == 4
+    assert len(printed(folder, "pd", "por_pd")) == 3
+    assert values["collapse"] == pytest.approx(CROSSINGS["00"], abs=LEVEL)

@@ -22,6 +22,10 @@
 * each transient runs 100 us past its schedule, which scales with {vdd}
 .csparam first_end={back3 + 100u}
 .csparam second_end={healed + 100u}
+* at 3.6 V only the power-down current is judged, so the first transient stops after the
+* first pulse and the second one is not run
+.csparam current_only={vdd > 3.45 ? 1 : 0}
+.csparam current_end={wake0 + 100u}
 
 vfirst w1 0 pwl(0 0 {ready} {vdd} {drop1} {vdd} {floor1} 2.65 {lift1} 2.65 {back1} {vdd}
 + {drop2} {vdd} {floor2} 2.40 {lift2} 2.40 {back2} {vdd}
@@ -53,13 +57,18 @@ xdut vdd 0 vref code1 code0 pd rst_n porbod
 cload rst_n 0 1p
 bmargin margin 0 v = v(rst_n) - v(vdd) / 2
 bratio ratio 0 v = v(rst_n) / max(v(vdd), 0.1)
+bhalf half 0 v = v(vdd) / 2
 
 * integration and step as in the ramp testbench, for the same latch hazards
 .option method=gear reltol=1e-4 trtol=1
 
 .control
 set noaskquit
-tran 0.1u $&first_end 0 0.2u
+if current_only > 0.5
+  tran 0.1u $&current_end 0 0.2u
+else
+  tran 0.1u $&first_end 0 0.2u
+end
 
 * power-down current over the last 100 us of the first pulse. The window ends 1 us
 * before PD falls, so that the wake-up current stays out of it
@@ -73,12 +82,31 @@ print ipd
 * lowest RST_N over VDD from each PD rise until 100 us after its fall, which covers
 * the blanking
 let k = 1
-while k < 5
+let pulses = 5
+if current_only > 0.5
+  let pulses = 2
+end
+while k < pulses
   meas tran t_sleep when v(s1)=0.5 rise=$&k
   meas tran t_wake when v(s1)=0.5 fall=$&k
   let t_to = t_wake + 100u
   meas tran pd_hold min v(ratio) from=$&t_sleep to=$&t_to
   let k = k + 1
+end
+
+* blanking after the first pulse, at the top of VDD: from the fall of PD until the
+* mask lets go; none within 100 us prints those 100 us
+meas tran t_wake when v(s1)=0.5 fall=1
+let t_unmask = 1
+meas tran t_unmask when v(xdut.maskb)=v(half) rise=1 td=$&t_wake
+let blanking = 100
+if t_unmask < t_wake + 100u
+  let blanking = (t_unmask - t_wake) * 1e6
+end
+print blanking
+
+if current_only > 0.5
+  quit
 end
 
 alterparam phase = 2
@@ -94,6 +122,16 @@ meas tran t_up when v(vdd)=0.9 rise=1
 meas tran t_collapse when v(vdd)=$&near fall=1
 meas tran t_brown when v(vdd)=$&near fall=2
 meas tran t_up2 when v(vdd)=0.9 rise=1 td=$&t_collapse
+
+* VDD where the collapse with PD high resets the latch; none before VDD is back at
+* 0.9 V prints the lowest VDD of the collapse
+let t_reset = 1
+meas tran t_reset when v(margin)=0 fall=1 td=$&t_collapse
+if t_reset < t_up2
+  meas tran collapse find v(vdd) at=$&t_reset
+else
+  meas tran collapse min v(vdd) from=$&t_collapse to=$&t_up2
+end
 
 * each release is searched inside its own segment and must hold to the end of it. A
 * missing release, or one that does not hold, prints the top of the ramp. The brown-out

@@ -884,14 +884,20 @@ def draw_cap(canvas, plan):
     canvas.box(layers.MET4, x - 250, min(hold, ty) - 250, x + 250, max(hold, ty) + 250)
 
 
-def build(sizes, path):
-    """Draws porbod for sizes into the GDS at path; returns the plan."""
+def drawn(sizes):
+    """porbod drawn for sizes in a layout of its own: (layout, top cell, plan)."""
     plan = choose(parts(sizes))
     canvas = draw(plan)
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell(TOP)
     canvas.write(layout, cell)
+    return layout, cell, plan
+
+
+def build(sizes, path):
+    """Draws porbod for sizes into the GDS at path; returns the plan."""
+    layout, _, plan = drawn(sizes)
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(path))
     return plan
