@@ -9,7 +9,7 @@ GDS := build/gds/porbod.gds
 # because a copied tree (a planted fault) must use its own sources
 PADTRIP := $(PY) -m padtripsizer.cli
 
-.PHONY: all venv fit size netlist layout rings gds views built-views datasheet test cases check m1-turnon schematic-table crossings signoff clean
+.PHONY: all venv fit size size-ldo netlist layout rings gds views built-views datasheet test cases check m1-turnon schematic-table crossings signoff clean
 .DELETE_ON_ERROR:
 
 all: $(STAMP)
@@ -30,6 +30,10 @@ fit: $(STAMP)
 
 size: $(STAMP)
 	$(PADTRIP) size $(DESIGN)/target.toml
+	$(MAKE) --no-print-directory size-ldo
+
+size-ldo: $(STAMP)
+	$(PADTRIP) size designs/ldo/target.toml
 
 netlist: $(STAMP)
 	$(PADTRIP) netlist

@@ -1049,7 +1049,19 @@ def margin_summary(sizes, fits, offsets=None, windows=WINDOWS):
     return lines
 
 
+def block_of(path):
+    try:
+        return tomllib.loads(Path(path).read_text()).get("block", "porbod")
+    except (OSError, ValueError):
+        return "porbod"
+
+
 def main(argv=None):
+    arguments = sys.argv[1:] if argv is None else list(argv)
+    targets = [argument for argument in arguments if argument.endswith(".toml")]
+    if targets and block_of(targets[0]) == "ldo":
+        from padtripsizer import ldo
+        return ldo.main(arguments)
     parser = argparse.ArgumentParser(prog="padtripsizer size", description="Size porbod from a target file.")
     parser.add_argument("target", help="target TOML, such as designs/porbod/target.toml")
     parser.add_argument("--out", help="sizes JSON (default: sizes.json beside the target)")
