@@ -35,9 +35,17 @@ FALL = 150.0
 LIGHT = 0.1e-3
 HEAVY = 10e-3
 
-spec = importlib.util.spec_from_file_location("ldo_loop", BENCHES / "loop.py")
-loop = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(loop)
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(f"ldo_{name}", BENCHES / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+loop = load("loop")
+operating = load("operating")
 
 
 def passes(row, value):
@@ -53,22 +61,38 @@ def spans(times, node):
     return f"v{node} {node} vss pwl({' '.join(points)})"
 
 
-def regulator(level=SET, line=LINE, rout=ROUT, quiescent=QUIESCENT, ripple=RIPPLE, extra=()):
+# latch of the stand-in with a false point: 1 mA at most into 1 kohm, high or low, and
+# 20 nF from VIN that kicks it high while VIN ramps
+LATCH_C = 20e-9
+FALSE = 3.19
+
+
+def regulator(level=SET, line=LINE, rout=ROUT, quiescent=QUIESCENT, ripple=RIPPLE, extra=(), fb_offset=0.0,
+              latch=False):
     """Ideal regulator: VOUT = level + line (VIN - 3.3) + ripple x high-passed VIN + extra, behind rout.
 
-    The supply pays the quiescent current and every amp that the output delivers.
+    The supply pays the quiescent current and every amp that the output delivers. fb reads
+    VOUT / SET + fb_offset. With latch, VOUT sits at FALSE until VIN has once ramped up, so
+    that a plain op finds the false point.
     """
-    return "\n".join([
+    core = f"{level} + {line} * (v(vin, vss) - 3.3) + {ripple} * v(high, vss) + v(extra, vss)"
+    if latch:
+        core = f"{FALSE} + ({core} - {FALSE}) * 0.5 * (1 + tanh(10 * (v(state, vss) - 1)))"
+    lines = [
         ".subckt ldo vin vss vref vout",
         f"chigh vin high {RIPPLE_C}",
         f"rhigh high vss {RIPPLE_R}",
         spans(extra, "extra"),
-        f"bcore core vss v = {level} + {line} * (v(vin, vss) - 3.3) + {ripple} * v(high, vss) + v(extra, vss)",
+        f"bcore core vss v = {core}",
         "vsense core out 0",
         f"rout out vout {rout}",
         f"bdraw vin vss i = {quiescent} + i(vsense)",
-        ".ends",
-    ])
+        f"bfb fb vss v = v(vout, vss) / {SET} + {fb_offset}",
+    ]
+    if latch:
+        lines += [f"clatch vin state {LATCH_C}", "rlatch state vss 1k",
+                  "blatch vss state i = 1m * (1 + tanh(20 * (v(state, vss) - 0.5)))"]
+    return "\n".join(lines + [".ends"])
 
 
 def deck(name, vdd=3.3, iload="1m", **options):
@@ -86,13 +110,13 @@ def hand_transfer(frequency, line=LINE, ripple=RIPPLE, rout=ROUT):
     return (line + ripple * high) / (1 + s * rout * CLOAD)
 
 
-@pytest.mark.parametrize("name", ["dc", "step", "psrr"])
+@pytest.mark.parametrize("name", ["dc", "step"])
 def test_deck_keeps_bench_title_line(name):
     title = (BENCHES / f"{name}.sp").read_text().splitlines()[0]
     assert title.startswith("* ldo")
 
 
-@pytest.mark.parametrize("name", ["dc", "step", "psrr"])
+@pytest.mark.parametrize("name", ["dc", "step"])
 def test_missing_parameters_fail(tmp_path, ngspice, name):
     text = deck(name).replace(".param vdd=3.3 iload=1m cload=100p\n", "")
     with pytest.raises(SimulationError):
@@ -159,20 +183,6 @@ def test_step_ignores_dips_outside_its_windows(tmp_path, ngspice):
 def test_step_output_outside_the_supply_is_void(tmp_path, ngspice):
     with pytest.raises(SimulationError, match=r"in_range.*failed"):
         run("step", tmp_path / "outside", level=3.4, line=0, ripple=0)
-
-
-@pytest.mark.parametrize("line", [0.0099, 0.0101])
-def test_psrr_positive_rejection_in_db(tmp_path, ngspice, line):
-    values = run("psrr", tmp_path / "psrr", iload="10m", line=line)
-    for name, frequency in (("psrr_1k", 1e3), ("psrr_1m", 1e6)):
-        assert values[name] == pytest.approx(-20 * math.log10(abs(hand_transfer(frequency, line))), abs=0.02)
-    assert passes("psrr_1k", values["psrr_1k"]) == (line < 0.01)
-    assert passes("psrr_1m", values["psrr_1m"])
-
-
-def test_psrr_output_outside_the_supply_is_void(tmp_path, ngspice):
-    with pytest.raises(SimulationError, match=r"in_range.*failed"):
-        run("psrr", tmp_path / "outside", level=3.4, line=0)
 
 
 # loop stand-in: divider 80k over 100k, an input transconductor into r1 and c1, a unity
@@ -247,14 +257,14 @@ def hand_two_pole_margin(gain, first):
     return 180 - math.degrees(math.atan(crossing / first)) - math.degrees(math.atan(crossing / second))
 
 
-def run_loop(folder, netlist, iload="1m"):
+def run_loop(folder, netlist, iload="1m", script="loop"):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text("* The cells of bench loop\n" + netlist)
     (folder / "header.spice").write_text(f".temp 50\n.param vdd=3.3 iload={iload} cload=100p\n")
     environment = dict(os.environ, SIGNOFF_NETLIST=str(folder / "cells.spice"), SIGNOFF_HEADER=str(folder / "header.spice"),
                        SIGNOFF_DIR=str(folder), SIGNOFF_VDD="3.3", SIGNOFF_TEMP="50", SIGNOFF_ILOAD=iload,
                        SIGNOFF_CLOAD="100p", SIGNOFF_SEED="")
-    done = subprocess.run([sys.executable, str(BENCHES / "loop.py")], cwd=ROOT, env=environment,
+    done = subprocess.run([sys.executable, str(BENCHES / f"{script}.py")], cwd=ROOT, env=environment,
                           capture_output=True, text=True)
     return done.returncode, {name: float(value) for name, value in spice.figures(done.stdout).items()}, done.stderr
 
@@ -300,9 +310,10 @@ def test_loop_reports_the_lower_margin(tmp_path, ngspice, local, local_time, low
 
 
 def test_loop_without_unity_crossing_fails(tmp_path, ngspice):
+    # a loop gain under one leaves fb far from VREF, so the ramp's check voids the run first
     code, values, message = run_loop(tmp_path / "loop", two_pole(gain=0.9))
     assert code != 0
-    assert "no unity-gain crossing" in message
+    assert "does not regulate" in message
     assert "phase_margin" not in values
 
 
@@ -366,3 +377,84 @@ def test_loop_cuts_kit_mos_gates():
 def test_loop_pass_gates_on_two_nets_fail():
     with pytest.raises(loop.LoopError, match="gates on"):
         loop.open_loop(KIT_CELL.replace("XMP0 VOUT g VIN", "XMP0 VOUT h VIN"), "gate")
+
+
+# psrr and the operating point from the ramp
+def run_psrr(folder, iload="10m", **options):
+    return run_loop(folder, regulator(**options) + "\n", iload=iload, script="psrr")
+
+
+@pytest.mark.parametrize("line", [0.0099, 0.0101])
+def test_psrr_positive_rejection_in_db(tmp_path, ngspice, line):
+    code, values, message = run_psrr(tmp_path / "psrr", line=line)
+    assert code == 0, message
+    for name, frequency in (("psrr_1k", 1e3), ("psrr_1m", 1e6)):
+        assert values[name] == pytest.approx(-20 * math.log10(abs(hand_transfer(frequency, line))), abs=0.02)
+    assert passes("psrr_1k", values["psrr_1k"]) == (line < 0.01)
+    assert passes("psrr_1m", values["psrr_1m"])
+
+
+def test_psrr_output_outside_the_supply_is_void(tmp_path, ngspice):
+    code, values, message = run_psrr(tmp_path / "outside", level=3.4, line=0)
+    assert code != 0
+    assert "outside 0 to VIN" in message
+    assert "psrr_1k" not in values
+
+
+def test_latch_stand_in_has_a_false_point(tmp_path, ngspice):
+    text = "\n".join(["* plain op of the latch stand-in", regulator(latch=True), "vsupply vin 0 3.3",
+                      "vref vref 0 1", "xdut vin 0 vref vout ldo", "iload vout 0 10m",
+                      ".control", "op", "let vout_op = v(vout)", "print vout_op", ".endc", ".end", ""])
+    values = spice.run(text, tmp_path / "op", name="op")
+    assert values["vout_op"] == pytest.approx(FALSE - ROUT * 10e-3, abs=1e-3)
+
+
+def test_psrr_takes_the_point_of_the_ramp(tmp_path, ngspice):
+    code, values, message = run_psrr(tmp_path / "latch", latch=True)
+    assert code == 0, message
+    nodes = operating.read_nodes(tmp_path / "latch" / "nodes.txt")
+    assert nodes["vout"] == pytest.approx(SET - ROUT * 10e-3, abs=1e-3)
+    for name, frequency in (("psrr_1k", 1e3), ("psrr_1m", 1e6)):
+        assert values[name] == pytest.approx(-20 * math.log10(abs(hand_transfer(frequency))), abs=0.02)
+
+
+def test_loop_takes_the_point_of_the_ramp(tmp_path, ngspice):
+    latch = [f"clatch vin state {LATCH_C}", "rlatch state vss 1k",
+             "blatch vss state i = 1m * (1 + tanh(20 * (v(state, vss) - 0.5)))",
+             f"bfalse vss vout i = 0.1 * (1 - tanh(10 * (v(state, vss) - 1)))"]
+    netlist = two_pole().replace(".ends", "\n".join(latch) + "\n.ends")
+    code, values, message = run_loop(tmp_path / "loop", netlist)
+    assert code == 0, message
+    assert values["gain_dc"] == pytest.approx(20 * math.log10(abs(hand_loops(1.0)[0])), abs=0.01)
+
+
+@pytest.mark.parametrize("offset", [0.049, 0.051])
+def test_fb_outside_the_window_is_void(tmp_path, ngspice, offset):
+    # no load, so that fb reads exactly 1 V plus the offset
+    code, values, message = run_psrr(tmp_path / "fb", iload="0", line=0, fb_offset=offset)
+    assert (code == 0) == (offset < operating.WINDOW), message
+    if offset > operating.WINDOW:
+        assert "from VREF" in message
+        assert "psrr_1k" not in values
+
+
+@pytest.mark.parametrize("text, words", [
+    pytest.param(None, "is missing", id="missing"),
+    pytest.param("", "no voltage of vin, vout, xdut.fb", id="empty"),
+    pytest.param(".ic v(vin) = 3.3\n.ic v(vout) = 1.8\n.ic v(xdut.fb) = 1\nnoise\n", "cannot read", id="garbled"),
+    pytest.param(".ic v(vin) = 3.3\n.ic v(vout) = nan\n.ic v(xdut.fb) = 1\n", "not finite", id="nan"),
+    pytest.param(".ic v(vin) = 3.3\n.ic v(vout) = 1.8x\n.ic v(xdut.fb) = 1\n", "not a number", id="word"),
+    pytest.param(".ic v(vin) = 3.3\n.ic v(vout) = 1.8\n", "no voltage of xdut.fb", id="no-fb"),
+])
+def test_bad_node_file_fails(tmp_path, text, words):
+    path = tmp_path / "nodes.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(operating.OperatingError, match=re.escape(words)):
+        operating.read_nodes(path)
+
+
+def test_nodeset_renames_the_cut_net():
+    nodes = {"vout": 1.8, "xdut.fb": 1.0}
+    lines = operating.nodeset(nodes, {"xdut.fb": ["driver", "behind"]}).splitlines()
+    assert lines == [".nodeset v(vout)=1.8", ".nodeset v(driver)=1", ".nodeset v(behind)=1"]

@@ -6,7 +6,9 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import operating  # noqa: E402
 from padtripsizer import spice  # noqa: E402
 
 CELL = "ldo"
@@ -146,7 +148,7 @@ def open_loop(text, where):
     return "\n".join(lines) + "\n", net, behind
 
 
-def deck(netlist, header, where, net, behind, vdd, iload, cload):
+def deck(netlist, header, where, net, behind, vdd, iload, cload, start=""):
     return f"""* ldo loop testbench, Tian probe between net {net} and the gates behind it ({where})
 .include "{header}"
 {netlist}
@@ -164,8 +166,9 @@ vsense node driver 0
 vinject behind node dc 0 ac 1
 iinject 0 node dc 0 ac 0
 
-* the DC solver has settled this loop with VOUT above VIN, so the script checks VOUT
-.nodeset v(vout)=1.8
+* the DC solver alone has settled this loop with VOUT above VIN or not at all, so
+* every node starts from the end of the ramp, and the script checks VOUT and fb
+{start}
 
 .control
 set noaskquit
@@ -173,7 +176,8 @@ set wr_singlescale
 op
 let vout_op = v(vout)
 let vin_op = v(vin)
-print vout_op vin_op
+let fb_op = v({"driver" if where == "fb" else "xdut." + operating.FEEDBACK.split(".")[-1]})
+print vout_op vin_op fb_op
 
 ac dec {POINTS} {START} {STOP}
 let voltage_ratio = -v(driver) / v(behind)
@@ -233,14 +237,14 @@ def margins(points):
     return gains[0], crossings
 
 
-def probe(netlist_text, header, where, folder, settings, seed):
+def probe(netlist_text, header, where, folder, settings, seed, nodes):
     netlist, net, behind = open_loop(netlist_text, where)
-    text = deck(netlist, header, where, net, behind, settings["vdd"], settings["iload"], settings["cload"])
-    values = spice.run(text, folder, expect=["vout_op", "vin_op"], name=f"loop_{where}", seed=seed,
+    inside = f"xdut.{net}"
+    start = operating.nodeset(nodes, {inside: ["driver", "node", "behind"]})
+    text = deck(netlist, header, where, net, behind, settings["vdd"], settings["iload"], settings["cload"], start)
+    values = spice.run(text, folder, expect=["vout_op", "vin_op", "fb_op"], name=f"loop_{where}", seed=seed,
                        gmin_may_fail=True)
-    if not 0 < values["vout_op"] < values["vin_op"]:
-        raise LoopError(f"probe at {where}: VOUT = {values['vout_op']:.4g} V lies outside 0 to VIN = "
-                        f"{values['vin_op']:.4g} V, a false operating point")
+    operating.check(values["vin_op"], values["vout_op"], values["fb_op"], f"probe at {where}")
     gain, crossings = margins(read_loop(Path(folder) / f"loop_{where}.txt"))
     if not crossings:
         raise LoopError(f"probe at {where}: the loop gain has no unity-gain crossing from {START:g} Hz to "
@@ -267,8 +271,13 @@ def main():
         header = str(Path(settings["header"]).resolve())
         folder = Path(settings["dir"])
 
-        results = {where: probe(text, header, where, folder, settings, seed) for where in ("fb", "gate")}
-    except (LoopError, spice.SimulationError) as error:
+        for where in ("fb", "gate"):
+            open_loop(text, where)
+
+        nodes = operating.settle(header, netlist.resolve(), folder, settings["vdd"], settings["iload"],
+                                 settings["cload"], seed)
+        results = {where: probe(text, header, where, folder, settings, seed, nodes) for where in ("fb", "gate")}
+    except (LoopError, operating.OperatingError, spice.SimulationError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
 
