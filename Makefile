@@ -9,7 +9,7 @@ GDS := build/gds/porbod.gds
 # because a copied tree (a planted fault) must use its own sources
 PADTRIP := $(PY) -m padtripsizer.cli
 
-.PHONY: all venv fit size size-ldo netlist layout rings gds views built-views datasheet test cases check m1-turnon schematic-table crossings signoff clean
+.PHONY: all venv fit size size-ldo netlist layout rings gds views built-views datasheet test cases check m1-turnon schematic-table crossings signoff signoff-ldo clean
 .DELETE_ON_ERROR:
 
 all: $(STAMP)
@@ -89,6 +89,10 @@ signoff:
 	printf 'revision = %s\ncommand = signoff run signoff/porbod.toml\nfinished = %s\n' \
 	  "$$(git describe --always --dirty)" "$$(date -u '+%Y-%m-%d %H:%M UTC')" > build/values.run; \
 	exit $$status
+
+# the regulator on its schematic; its layout belongs to the next release
+signoff-ldo:
+	signoff run signoff/ldo.toml
 
 clean:
 	rm -rf build

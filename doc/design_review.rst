@@ -341,3 +341,119 @@ VL"), and it was not taken.
        small (7.5 mV in ngspice at tt, -40 C, 7.8 mV estimated); the fast-ramp shifts of the whole runs
        come from the triggers, which the estimate leaves out.
      - tests/test_spread.py, the lag estimate against a ramp run at tt, -40 C.
+
+Review of the regulator plan
+----------------------------
+
+The first plan of the ldo (a PMOS pass device driven through a PMOS source follower from a two-stage
+error amplifier with a 5 V NMOS input pair, Miller compensation from VOUT with a zero-cancelling
+resistor, a bias resistor from VIN, a res_xhigh_po divider of 0.35 um, and a loop probe at the input
+pair) went to one reviewer with the specification alone. The reviewer sized the plan inside its own
+ranges and ran the specification's 15 corner and temperature points in ngspice with its own scratch
+benches. The rows below are its findings and what the design does about each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - R1
+     - The follower holds the pass gate about 1.3 V above ground, so at 3.0 V in and 10 mA the pass
+       device runs out of VSG: VOUT falls to 1.29 to 1.75 V at 8 of 15 points, worst at sf and ss, -40 C.
+     - row missed
+     - No follower; the error amplifier drives the pass gate directly.
+     - row vout at VIN 3.0 V and 10 mA at every corner (dc testbench).
+   * - R2
+     - A 5 V NMOS input pair at VREF = 1.0 V leaves 31 to 98 mV on its tail, so the tail current
+       collapses in the cold and at 3.0 V in.
+     - margin
+     - Native 5 V NMOS (nfet_05v0_nvt) input pair, which puts the tail node at 0.6 to 0.8 V.
+     - rows vout and loop_gain_dc at -40 C.
+   * - R3
+     - With the Miller capacitor on the gate side the supply rejection at 1 MHz is only 3 to 7 dB,
+       because the gate follows VOUT rather than VIN above the crossover.
+     - row missed
+     - Current-buffer compensation: the capacitor feeds the cascode node of the output branch, so
+       the gate keeps tracking VIN at high frequency.
+     - row psrr_1m at every corner (psrr testbench).
+   * - R4
+     - psrr_1k falls to 4 to 39 dB at the slow and cold points, and the DC loop gain to 28 dB at
+       sf_rh_cl, -40 C, both from the gate sitting at its floor.
+     - row missed
+     - Follows from R1 and R2.
+     - rows psrr_1k and loop_gain_dc.
+   * - R5
+     - iq reaches 50 uA at ff_rl_cl, 125 C with a bias resistor from VIN and a 20 uA follower.
+     - row missed
+     - No follower, and the bias taken from VREF.
+     - row iq at 3.6 V (dc testbench).
+   * - R6
+     - The load step overshoots by 232 mV at ss_rh_ch, 125 C, and the undershoot (181 mV) leaves
+       little margin.
+     - row missed
+     - The current-buffer path of R3 drives the gate from the slope of VOUT.
+     - rows undershoot and overshoot (step testbench).
+   * - R7
+     - At no external load the output pole sits near 0.25 MHz and the phase margin is 18 to 33
+       degrees; no row runs the loop at no load.
+     - margin
+     - Current-buffer compensation (65 to 77 degrees in the reviewer's check).
+     - not covered by a row; the loop testbench runs only the rows' loads.
+   * - R8
+     - The 5 V PMOS has gm/I of 15.6 per volt at 0.1 mA (n near 2.3), so a Miller capacitor of 2 pF,
+       sized with the usual n, gives 43 degrees.
+     - row missed
+     - The capacitor is sized from gm of an ngspice operating point and kept at 4 pF or more.
+     - row phase_margin at 0.1 mA.
+   * - R9
+     - A zero-cancelling resistor of 1/gm does nothing here (the right-half-plane zero lies near
+       68 MHz), and one that cancels the output pole hides a poor margin of the inner loop.
+     - margin
+     - No zero-cancelling resistor with current-buffer compensation; the sizing report gives the
+       reason.
+     - the loop testbench reports the lower of two probes (R10).
+   * - R10
+     - The plan's probe sits on the reference input, and a probe at fb alone keeps the path through
+       the Miller capacitor closed.
+     - row not measured
+     - Tian probes at fb (between the divider tap and the gate of the input device) and at the pass
+       gate; the lower margin is the figure.
+     - the loop testbench.
+   * - R11
+     - The 0.35 um divider spreads VOUT by 25 mV (one sigma) with mismatch.
+     - margin
+     - The divider is drawn of nine units of res_xhigh_po 1.41 um wide (four over five) with a dummy
+       at each end; the sizer predicts 5.1 mV of VOUT spread, one sigma.
+     - not covered: the ldo rows carry no mismatch samples.
+   * - R12
+     - ngspice applies no temperature coefficient to res_xhigh_po, whose body is a voltage-dependent
+       expression: every resistor-set current is simulated about 20 % off at 125 C and at -40 C. This
+       holds for porbod's detector as well.
+     - margin
+     - None in the design; the simulated temperature behaviour of both blocks leaves out the
+       resistors' drift.
+     - tests/test_kit.py, an expected failure listed in tests/misses.md.
+   * - R13
+     - The DC solver finds operating points with VOUT above VIN.
+     - cosmetic
+     - Every testbench reaches its point from a ramp of the supply and the load. psrr and loop take
+       their operating point from the node voltages at the end of that ramp and void any result with
+       VOUT outside 0 to VIN or fb more than 50 mV from VREF.
+     - tests/test_ldo_benches.py (a stand-in whose plain operating point is false).
+   * - R14
+     - A 1 us VIN ramp overshoots VOUT to 2.22 V; no stable wrong state was found.
+     - margin
+     - None yet; a soft start of the reference belongs with the reference of the next release.
+     - not covered: no start-up testbench.
+   * - R15
+     - Found by the loop testbench, not by the review: with the current-buffer compensation of R3 the
+       inner loop through CC and the cascode crosses unity at 12 to 51 MHz with 4.5 to 20 degrees of
+       margin at every point, while the probe at fb reads 90 to 93 degrees. A 10 ns load step at tt
+       rings at about 40 MHz for some 300 ns; the 1 us steps of the rows do not excite it.
+     - row missed
+     - None yet.
+     - row phase_margin at every point (the probe at the pass gate); signoff/pending.

@@ -12,6 +12,7 @@ COMMANDS = {
     "cases": ("padtripsizer.cases", "write the targets of the accuracy study"),
     "views": ("padtripsizer.views", "draw the views"),
     "datasheet": ("padtripsizer.datasheet", "write the datasheet"),
+    "stretch": ("padtripsizer.stretch", "check that every stretch row of a block was measured at each point"),
 }
 
 

@@ -637,7 +637,11 @@ def report(path, sizes, predicted, simulated, figures, seconds):
               "",
               f"The loop gain estimate takes the output conductances from devices at a fixed 1.5 V across them, "
               f"which is lower than in the cell. The divider's mismatch gives {predicted['vout_sigma_mv']:.1f} mV "
-              "of VOUT spread, one sigma."]
+              "of VOUT spread, one sigma.",
+              "",
+              "The probe at fb leaves the inner loop through CC and the cascode closed, so its margin says nothing "
+              "of that loop. The loop testbench breaks the loop at the pass gate as well, where the inner loop "
+              "crosses unity near 40 MHz at 10 mA with little margin (signoff/pending)."]
     return "\n".join(lines) + "\n"
 
 

@@ -204,3 +204,16 @@ def test_corners_move_the_devices(tmp_path, pdk):
     capacitor = {label: values["tcap"] for label, values in results.items()}
     assert capacitor["low"] < capacitor["tt"] < capacitor["high"]
     assert resistor["ss"] == resistor["tt"] == resistor["ff"]
+
+
+@pytest.mark.xfail(strict=True, reason="ngspice 45 drops the tc1 and tc2 of the kit's res_xhigh_po body, "
+                   "whose resistance is an expression of its own voltage (tests/misses.md)")
+def test_res_xhigh_po_follows_its_temperature_coefficient(tmp_path, pdk):
+    # the body's model card gives tc1 of about -1.5e-3 per kelvin, so R at 125 C lies some 14 %
+    # under R at -40 C; 5 % is well inside that
+    deck = "\n".join(["res_xhigh_po over temperature", *kit.model_lines("tt"),
+                      "v1 a 0 1", "x1 a 0 0 sky130_fd_pr__res_xhigh_po_0p35 l=52.15",
+                      ".control", "option temp = -40", "op", "let cold = -1 / i(v1)", "print cold",
+                      "option temp = 125", "op", "let hot = -1 / i(v1)", "print hot", ".endc", ".end"])
+    found = spice.run(deck, tmp_path / "tc", expect=["cold", "hot"])
+    assert found["hot"] < 0.95 * found["cold"]

@@ -34,6 +34,10 @@ The detector follows equations 1.1 and 1.2 of the thesis. The trigger trips come
 
 `padtripsizer fit` (`make fit`) rewrites fits/porbod.json from ngspice sweeps of the kit's devices. `padtripsizer cases` writes the 20 targets of the accuracy study to tests/cases, and `padtripsizer check tests/cases` (`make check`) sizes each of them and compares the predicted levels with DC sweeps in ngspice. The cases testbench of the sign-off runs that check for the row sizing_accuracy.
 
+## The regulator
+
+`padtripsizer size designs/ldo/target.toml` (`make size-ldo`, part of `make`) sizes ldo, a capless regulator from 3.3 V to 1.8 V for 0.1 to 10 mA into 100 pF, and writes designs/ldo/sizes.json and designs/ldo/size-report.md with each predicted figure beside the one simulated at tt. The pass device is a pfet_g5v0d10v5 sized for 10 mA at 3.0 V in with the slow PMOS, driven directly by an error amplifier with a native NMOS input pair, and the Miller capacitor feeds the cascode node of the amplifier's output branch (current-buffer compensation). `make netlist` writes its schematic, symbol and netlist (xschem/ldo.sch, xschem/ldo.sym, netlist/ldo.spice). Its testbenches in benches/ldo give VOUT and iq (dc), the load step (step), the supply rejection (psrr) and the loop gain and phase margin from Tian probes at the divider tap and at the pass gate (loop.py, the lower margin of the two). `make signoff-ldo` runs `signoff run signoff/ldo.toml` on the schematic, because the layout belongs to the next release. Every row of the regulator is a stretch row.
+
 ## Hand-over
 
 `padtripsizer views` (`make views`) writes views/porbod.lef, the abstract of the drawn block with its pins on their labelled met1 and the rest of its metal as obstructions, and views/porbod.v, a behavioural model for Icarus Verilog and other simulators with VDD as a real input. The model takes its levels, the blanking time and the collapse level from doc/porbod-levels.csv. `make` writes the same two views into build/views, and sign-off checks that they equal the committed ones.

@@ -10,3 +10,6 @@ a change that mends them shows up as an unexpected pass.
 | finding 13 of the detector review (no test) | not built | The divider's current at 3.6 V, ff, 125 C and its lag on a 23 V/ms fall have no test, because VL is still the tap of R1: the MOS divider that was tried widened the level spread with this BOD trigger and was not taken ("porbod over the corners", attempt 7). |
 | finding T of the detector review (no test) | not built | The BOD trigger's own share of the NMOS threshold (0.82 in the scratch sweeps of attempt 7) has no test of its own. The size report gives it only inside the NMOS term of each level, and tests/test_spread.py checks the M2 term alone. |
 | the pd, slow and iq testbenches (no test) | not built | Only the ramp testbench runs a transient again at half its step when VH and VL leave twice the top of VDD, the solution of the kit's resistor model far outside the rails that ngspice once took there (porbod over the corners, attempt 9). The pd, slow and iq testbenches, the sizer's trim decks and the cases sweeps would report such a run as a measured figure. |
+| tests/test_kit.py::test_res_xhigh_po_follows_its_temperature_coefficient | `make test`, ngspice 45 with the sky130A kit | The body of res_xhigh_po is a resistor whose value is an expression of its own voltage, and ngspice then applies no tc1 or tc2: 52.15 um of the 0.35 um device reads 384.43 kohm at -40 C and 384.40 kohm at 125 C, where its model card gives some 14 % less in the hot. Every resistor-set current of porbod (the detector, the POR and BOD levels) and of the ldo (bias, divider) is therefore simulated without the resistors' temperature drift, in the sizer and in sign-off alike (design review of the regulator plan, finding 13). |
+| tests/test_ldo_hand.py::test_dc_loop_gain_of_the_sized_stages_against_the_loop_bench | `make test` on the ldo sizes of its first sizing | The equations predict 50.0 dB of DC loop gain at tt, 50 C, 3.3 V and 10 mA, and the Tian probe at fb measures 63.5 dB (a factor of 4.7). The equations take the output conductance of every device at 1.5 V across it, while the cascodes and the mirror sit at other voltages in the operating point. |
+| tests/test_ldo_hand.py::test_undershoot_from_the_load_capacitance_and_bandwidth_against_the_step_bench | `make test` on the ldo sizes of its first sizing | The one-pole estimate (load step over CL and the loop's bandwidth) gives 75.3 mV of undershoot at tt, 50 C, and the step testbench measures 16.8 mV. The current-buffer compensation feeds the slope of VOUT to the pass gate through CC and the cascode without waiting for the main loop, which the estimate leaves out. |
