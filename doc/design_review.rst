@@ -455,5 +455,10 @@ benches. The rows below are its findings and what the design does about each.
        margin at every point, while the probe at fb reads 90 to 93 degrees. A 10 ns load step at tt
        rings at about 40 MHz for some 300 ns; the 1 us steps of the rows do not excite it.
      - row missed
-     - None yet.
+     - None yet. The pole at x, gm of M2C over CC, lies near 10 MHz, under the inner crossing. Trials
+       with the loop testbench at four points: CC halved (9.9 to 34 degrees), 5 or 10 pF from e to VIN
+       (the fb margin falls first), a resistor in series with CC (worse), M2C 80 by 0.5 um (16.7
+       degrees). Half of CC taken straight to the pass gate gives 59 to 79 degrees at all 30 points but
+       ties the gate to VOUT and drops psrr_1m to 7.5 to 13.4 dB, so it was not taken. A buffer at the
+       pass gate, or more current in M2C taken from the extra cascode branches, is the next trial.
      - row phase_margin at every point (the probe at the pass gate); signoff/pending.
