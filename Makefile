@@ -9,7 +9,7 @@ GDS := build/gds/porbod.gds
 # because a copied tree (a planted fault) must use its own sources
 PADTRIP := $(PY) -m padtripsizer.cli
 
-.PHONY: all venv fit size size-ldo netlist layout rings gds views built-views datasheet test cases check m1-turnon schematic-table crossings signoff signoff-ldo clean
+.PHONY: all venv fit size size-ldo netlist layout rings gds views built-views datasheet test cases check m1-turnon schematic-table crossings ci-cost signoff signoff-ldo clean
 .DELETE_ON_ERROR:
 
 all: $(STAMP)
@@ -81,6 +81,21 @@ schematic-table:
 # the iq testbench at crossings of the specification's ranges, written to doc/crossings.md
 crossings: $(STAMP) gds
 	$(PY) benches/porbod/crossings.py build/crossings
+
+# core-seconds and ngspice runs of each item of CI, one after another on a quiet machine
+# (doc/ci-time.md); the benches run with every corner and sample, as in sign-off
+COST := build/cost
+ci-cost: $(STAMP)
+	rm -rf $(COST) && mkdir -p $(COST)
+	/usr/bin/time -o $(COST)/times.txt -a -f "make %U %S %e" $(MAKE) --no-print-directory all > $(COST)/make.log 2>&1
+	/usr/bin/time -o $(COST)/times.txt -a -f "test %U %S %e" $(MAKE) --no-print-directory test > $(COST)/test.log 2>&1
+	for bench in ramp pd slow iq cases; do \
+	  /usr/bin/time -o $(COST)/times.txt -a -f "$$bench %U %S %e" \
+	    signoff sim signoff/porbod.toml $$bench --out $(COST)/$$bench > $(COST)/$$bench.log 2>&1; \
+	  echo "$$bench runs $$(find $(COST)/$$bench/spec/$$bench -mindepth 1 -maxdepth 1 -type d | wc -l)" >> $(COST)/times.txt; \
+	done
+	/usr/bin/time -o $(COST)/times.txt -a -f "ldo %U %S %e" signoff run signoff/ldo.toml > $(COST)/ldo.log 2>&1 || true
+	cat $(COST)/times.txt
 
 # keep the figures even when sign-off fails, then pass its verdict on
 signoff:

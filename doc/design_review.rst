@@ -68,8 +68,13 @@ the project's own commands; rows are those of signoff/porbod.toml and its includ
    * - 8
      - CI could not end within 60 minutes on 2 cores.
      - high
-     - The simulated faults aim at the project rows por_fast_tt and bod11_slow_tt at one corner.
-     - run count and CI time in each closing note.
+     - The simulated faults aim at the project rows por_fast_tt and bod11_slow_tt at one corner. The
+       testbenches hold their step to 1 or 2 us wherever the figures stay within 2 mV, the slow cycles
+       of the ramp testbench run in a transient of their own, and the cases testbench stops its DC
+       sweeps and trim runs once past the edge that they read.
+     - doc/ci-time.md (core-seconds and ngspice runs of each item, ``make ci-cost``, and the
+       figures of the shortened testbenches against the previous ones at every point); run count and
+       CI time in each closing note.
    * - 9
      - The first step bundled ten modules and the faults came after their parts.
      - medium

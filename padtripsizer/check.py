@@ -25,6 +25,10 @@ STATE_NODES = LATCH + TRIGGERS
 PIN_REFRESH = 12
 LOGIC_FLOOR = 1.0
 
+# points that a sweep still runs past the first edge that its level is read from, so that the
+# edge is kept where the printed values round RST_N onto VDD/2
+TAIL = 2
+
 
 class CheckError(RuntimeError):
     pass
@@ -49,7 +53,11 @@ def sweep_block(level):
                    f"    let moved = moved + abs({node}_now - const.{node}_high)"]
     triggers = [f"      let const.{node}_high = {node}_now" for node in TRIGGERS]
     latch = [f"      let const.{node}_high = {node}_now" for node in LATCH]
+    before, after = ("lt", "gt") if rising else ("gt", "lt")
     lines = [f"let {node}_high = {int(high[node])}" for node in STATE_NODES] + [
+        "let seen = 0",
+        "let last = 0",
+        "let past = 0",
         "let k = 0",
         "let refresh = 0",
         "let retried = 0",
@@ -91,6 +99,23 @@ def sweep_block(level):
         "    let const.retried = 0",
         "    let const.refresh = refresh - 1",
         "    let const.k = k + 1",
+        # the points after the level's edge do not enter it, so the sweep stops TAIL points on
+        f"    if supply ge {LOGIC_FLOOR}",
+        "      let gap = out - supply / 2",
+        "      if gap ne 0",
+        f"        if seen gt 0 and last {before} 0 and gap {after} 0 and past eq 0",
+        "          let const.past = 1",
+        "        end",
+        "        let const.seen = 1",
+        "        let const.last = gap",
+        "      end",
+        "    end",
+        "    if past gt 0",
+        "      let const.past = past + 1",
+        "    end",
+        f"    if past gt {TAIL}",
+        f"      let const.k = {POINTS}",
+        "    end",
         "  end",
         "  destroy all",
         "end",
@@ -131,7 +156,8 @@ xdut vdd 0 vref code1 code0 pd rst_n porbod
 
 
 def read_sweeps(text, levels=LEVELS):
-    """{level: ([VDD], [RST_N])} in sweep order from a sweep log."""
+    """{level: ([VDD], [RST_N])} in sweep order from a sweep log. A sweep stops once it is past the
+    edge that its level is read from, so a short one must hold that edge."""
     found = {level: ([], []) for level in levels}
     for line in text.splitlines():
         words = line.split()
@@ -142,8 +168,10 @@ def read_sweeps(text, levels=LEVELS):
                 continue
             found[words[0]][0].append(supply)
             found[words[0]][1].append(output)
-    for level, (supplies, _) in found.items():
-        if len(supplies) != POINTS:
+    for level, (supplies, outputs) in found.items():
+        whole = len(supplies) == POINTS
+        stopped = len(supplies) < POINTS and crossing(supplies, outputs, SWEEPS[level][1], LOGIC_FLOOR) is not None
+        if not (whole or stopped):
             raise CheckError(f"sweep {level} printed {len(supplies)} of {POINTS} points")
     return found
 

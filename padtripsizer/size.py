@@ -3,6 +3,7 @@ then the trigger widths trimmed in ngspice at the target's corner."""
 
 import argparse
 import copy
+import hashlib
 import json
 import math
 import os
@@ -247,7 +248,14 @@ class Model:
         self.m1 = self.pmos(det["w1"], det["l1"])
         m2_fit, m2_ratio = self.nmos(det["w2"], det["l2"])
         self.m2 = (dict(m2_fit, vth=m2_fit["vth"] + m2_shift), m2_ratio)
-        self.solved, self.found, self.slopes = {}, {}, {}
+        self.found, self.slopes = {}, {}
+
+        # the detector's solution and every trip level depend only on the devices that they
+        # hold, so models of other sizes with the same detector or trigger share them
+        self.detector = repr((self.m1, self.m2, self.r0, self.r1, self.r1b, self.vref, self.ut))
+        if len(DETECTORS) > CACHE_LIMIT:
+            DETECTORS.clear()
+        self.solved = DETECTORS.setdefault(self.detector, {})
 
     def vm_of(self, current):
         return max(equations.ekv_vgs(*self.m2, self.ut, max(current, 1e-18)), 0.0)
@@ -313,21 +321,35 @@ class Model:
             self.found[name], self.slopes[name] = self._level(name)
         return self.found[name]
 
+    def shared(self, key, compute):
+        """compute() once for every model with the same detector and devices."""
+        key = (self.detector, key)
+        if key not in LEVELS_FOUND:
+            if len(LEVELS_FOUND) > CACHE_LIMIT:
+                LEVELS_FOUND.clear()
+            LEVELS_FOUND[key] = compute()
+        return LEVELS_FOUND[key]
+
     def _level(self, name):
         por, bod = self.sizes["por"], self.sizes["bod"]
         sensed = 1 if por.get("senses", "vh") == "vh" else 2
         if name in ("por_rise", "por_fall"):
             devices = self.trigger(por, [self.pmos(por["w4"], por["l4"])])
             rising = name == "por_rise"
-            return self.level(sensed, lambda v: equations.trigger_trip(v, self.ut, devices, rising), rising)
+            return self.shared((name, sensed, repr(devices)), lambda: self.level(
+                sensed, lambda v: equations.trigger_trip(v, self.ut, devices, rising), rising))
         if name == "bod_rise":
             devices = self.trigger(bod, self.composites("abc"))
-            return self.level(2, lambda v: equations.trigger_trip(v, self.ut, devices, True), True)
+            return self.shared((name, repr(devices)), lambda: self.level(
+                2, lambda v: equations.trigger_trip(v, self.ut, devices, True), True))
         if name == "hold":
-            return self.level(1, self.hold_trip, True)
+            hold = self.sizes["logic"]["hold"]
+            return self.shared((name, repr((self.pmos(hold["wp"], hold["lp"]), self.nmos(hold["wn"], hold["ln"])))),
+                               lambda: self.level(1, self.hold_trip, True))
         if name.startswith("trip"):
             devices = self.trigger(bod, self.composites(PULLUPS[name[4:]]))
-            return self.level(2, lambda v: equations.trigger_trip(v, self.ut, devices, False), False)
+            return self.shared((name, repr(devices)), lambda: self.level(
+                2, lambda v: equations.trigger_trip(v, self.ut, devices, False), False))
         if name == "release":
             rises = [self.get(key) for key in ("por_rise", "bod_rise", "hold")]
             return (None if None in rises else max(rises)), None
@@ -335,7 +357,7 @@ class Model:
             trip = self.get("trip" + name[3:])
             return (None if trip is None else max(trip, self.get("hold") or 0.0)), None
         if name == "turn_on":
-            return self.turn_on(), None
+            return self.shared((name,), self.turn_on), None
         raise SizeError(f"no level named {name}")
 
     def levels(self):
@@ -363,6 +385,10 @@ class Model:
 
 
 MODELS = {}
+DETECTORS = {}
+LEVELS_FOUND = {}
+TRIMS_RUN = {}
+CACHE_LIMIT = 100_000
 
 
 def corner_model(sizes, fits, process, temp, vref, res="typ"):
@@ -753,10 +779,15 @@ EDGES = ("t_rel", "t_pf", "t_as")
 
 def simulate(sizes, target, code, folder, figure=None, goal=None):
     """Release, POR falling trip and assert level on slow ramps; None for an edge that never comes.
-    Any other ngspice fault raises."""
+    Any other ngspice fault raises. A deck that this process has run before is not run again."""
     deck = sweep_deck(sizes, target, code, figure, goal)
-    found = spice.run(deck, folder, name=f"trim_{code}", may_fail=EDGES)
-    return {key: found.get(key) for key in ("release", "por_fall", "assert")}
+    key = hashlib.sha256(deck.encode()).hexdigest()
+    if key not in TRIMS_RUN:
+        found = spice.run(deck, folder, name=f"trim_{code}", may_fail=EDGES)
+        if len(TRIMS_RUN) > CACHE_LIMIT:
+            TRIMS_RUN.clear()
+        TRIMS_RUN[key] = {name: found.get(name) for name in ("release", "por_fall", "assert")}
+    return dict(TRIMS_RUN[key])
 
 
 def simulate_codes(sizes, target, folder):

@@ -54,6 +54,36 @@ def test_short_sweep_is_an_error():
         check.read_sweeps(text, ["release"])
 
 
+def sweep_text(level, supplies, outputs):
+    return "\n".join(f"{level} {supply} {output}" for supply, output in zip(supplies, outputs))
+
+
+def test_sweep_that_stops_past_its_edge_keeps_the_level():
+    whole = output(DOWN, [(2.3, 9)])
+    stop = next(k for k, supply in enumerate(DOWN) if supply < 2.3) + check.TAIL + 1
+    short = check.read_sweeps(sweep_text("bod00", DOWN[:stop], whole[:stop]), ["bod00"])["bod00"]
+    assert len(short[0]) == stop < check.POINTS
+    assert check.crossing(*short, rising=False) == check.crossing(DOWN, whole, rising=False)
+
+
+def test_sweep_that_stops_before_its_edge_is_an_error():
+    # an edge of the other sense does not end a falling sweep
+    whole = output(DOWN, [(0, 2.5)])
+    with pytest.raises(check.CheckError, match="bod00 printed 300 of"):
+        check.read_sweeps(sweep_text("bod00", DOWN[:300], whole[:300]), ["bod00"])
+
+
+def test_stopped_sweep_gives_the_level_of_the_whole_one(root, tmp_path, ngspice, pdk, monkeypatch):
+    sizes = json.loads((root / "designs/porbod/sizes.json").read_text())
+    target = size.read_target(root / "designs/porbod/target.toml")
+    stopped = check.simulate(sizes, target, tmp_path / "stopped", levels=("bod00",))
+    monkeypatch.setattr(check, "TAIL", check.POINTS)
+    whole = check.simulate(sizes, target, tmp_path / "whole", levels=("bod00",))
+    printed = [(tmp_path / name / "sweep.log").read_text().count("\nbod00 ") for name in ("stopped", "whole")]
+    assert printed[0] < check.POINTS / 2 and printed[1] == check.POINTS
+    assert stopped["bod00"] == whole["bod00"]
+
+
 @pytest.mark.parametrize("error, counts", [(0.059, True), (-0.059, True), (0.061, False), (-0.061, False)])
 def test_60_mv_bound(error, counts):
     predicted = {"release": 2.70 + error, "bod00": 2.40, "bod10": 2.15, "bod11": 1.90}

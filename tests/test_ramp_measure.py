@@ -39,36 +39,41 @@ def pulses(windows, node):
     return f"v{node} {node} vss pwl({' '.join(points)})"
 
 
-def stand_in(levels=CROSSINGS, release=RELEASE, por_fall=POR_FALL, high=(), low=(), dip_low=(), pob_low=(),
-             wild=(), dip_wild=(), wild_by=0.0):
+def stand_in(levels=CROSSINGS, release=RELEASE, por_fall=POR_FALL, high=(), low=(), slow_high=(), slow_low=(),
+             dip_low=(), pob_low=(), wild=(), slow_wild=(), dip_wild=(), wild_by=0.0):
     """Ideal porbod: a hysteretic level detector on VDD with its assert level picked by CODE.
 
     The detector output moves linearly across a 20 mV band around each level, so every edge is
     resolved to well under 1 mV at 23 V/ms. Its latch changes state only at the far side of a
     band, where both branches give the same output, so the output never jumps. The windows
-    force RST_N high or low over stretches of the first transient (high, low) or the
-    shallow-dip transient (dip_low), or hold POB low (pob_low), to remove or add edges. VH and VL
-    follow VDD at 0.45 and 0.40 of it, and inside the windows of wild (first transient) or dip_wild
-    (shallow-dip transient) VL stands wild_by volts over the bench's guard, twice the top of VDD
-    less VH.
+    force RST_N high or low over stretches of the fast transient (high, low), the slow one
+    (slow_high, slow_low) or the shallow-dip one (dip_low), or hold POB low in the slow one
+    (pob_low), to remove or add edges. VH and VL follow VDD at 0.45 and 0.40 of it, and inside
+    the windows of wild, slow_wild or dip_wild VL stands wild_by volts over the bench's guard,
+    twice the top of VDD less VH.
     """
     one = "(v(code1, vss) > v(vdd, vss) / 2)"
     zero = "(v(code0, vss) > v(vdd, vss) / 2)"
+    first, second, third = "({phase} < 1.5)", "({phase} > 1.5 && {phase} < 2.5)", "({phase} > 2.5)"
     return "\n".join([
         ".subckt porbod vdd vss vref code1 code0 pd rst_n",
         *hysteretic(f"{one} ? ({zero} ? {levels['11']} : {levels['10']}) : {levels['00']}", release),
         pulses(high, "high"),
         pulses(low, "low"),
+        pulses(slow_high, "slowhigh"),
+        pulses(slow_low, "slowlow"),
         pulses(dip_low, "diplow"),
         pulses(pob_low, "poblow"),
         pulses(wild, "wildfirst"),
+        pulses(slow_wild, "wildslow"),
         pulses(dip_wild, "wilddip"),
-        "bwild wild vss v = (2 - {phase}) * v(wildfirst, vss) + ({phase} - 1) * v(wilddip, vss)",
+        f"bwild wild vss v = {first} * v(wildfirst, vss) + {second} * v(wildslow, vss) + {third} * v(wilddip, vss)",
         "bvh vh vss v = 0.45 * v(vdd, vss)",
         f"bvl vl vss v = 0.40 * v(vdd, vss) + v(wild, vss) * ({2 * 3.3 - 0.45 * 3.3 + wild_by} - 0.40 * v(vdd, vss))",
-        "bforce force vss v = (2 - {phase}) * (v(high, vss) - v(low, vss)) - ({phase} - 1) * v(diplow, vss)",
+        f"bforce force vss v = {first} * (v(high, vss) - v(low, vss)) + {second} * (v(slowhigh, vss) - v(slowlow, vss))"
+        f" - {third} * v(diplow, vss)",
         "bout rst_n vss v = v(vdd, vss) * min(max(v(gate, vss) + v(force, vss), 0), 1)",
-        f"bpob pob vss v = v(vdd, vss) * max(1 - {BAND.format(por_fall)} - v(poblow, vss), 0)",
+        f"bpob pob vss v = v(vdd, vss) * max(1 - {BAND.format(por_fall)} - {second} * v(poblow, vss), 0)",
         ".ends",
     ])
 
@@ -168,15 +173,15 @@ def test_missing_assert_prints_the_lowest_vdd_of_its_cycle(tmp_path, ngspice):
 
 
 def test_missing_assert_on_a_slow_cycle(tmp_path, ngspice):
-    values = run(tmp_path / "no-assert-slow", high=[(3900, 5300)])
+    values = run(tmp_path / "no-assert-slow", slow_high=[(2260, 3240)])
     assert values["bod11_slow"] == pytest.approx(1.6, abs=LEVEL)
     assert values["step11_slow"] == pytest.approx(CROSSINGS["10"] - 1.6, abs=2 * LEVEL)
 
 
 @pytest.mark.parametrize("faults, position", [
-    pytest.param({"low": [(3000, 4000)]}, 1, id="release-late-slow-code10"),
-    pytest.param({"low": [(3000, 5400)]}, 1, id="no-release-slow-code10"),
-    pytest.param({"dip_low": [(700, 1300)]}, 3, id="no-dip-recovery"),
+    pytest.param({"slow_low": [(1840, 2190)]}, 1, id="release-late-slow-code10"),
+    pytest.param({"slow_low": [(1840, 3300)]}, 1, id="no-release-slow-code10"),
+    pytest.param({"dip_low": [(650, 1300)]}, 3, id="no-dip-recovery"),
 ])
 def test_missing_release_prints_the_top(tmp_path, ngspice, faults, position):
     folder = tmp_path / "no-release"
@@ -185,7 +190,7 @@ def test_missing_release_prints_the_top(tmp_path, ngspice, faults, position):
 
 
 def test_missing_por_fall_prints_the_lowest_vdd_of_its_cycle(tmp_path, ngspice):
-    values = run(tmp_path / "por-fall", pob_low=[(1400, 2500)])
+    values = run(tmp_path / "por-fall", pob_low=[(250, 1240)])
     assert values["por_fall"] == pytest.approx(2.1, abs=LEVEL)
 
 
@@ -197,6 +202,15 @@ def test_early_release_on_power_up_prints_a_failing_release(tmp_path, ngspice):
     assert releases[0] == pytest.approx(1.2, abs=0.02)
     assert 3.3 in [round(value, 3) for value in releases]
 
+
+
+def test_slow_transient_that_never_releases_on_power_up_prints_a_failing_release(tmp_path, ngspice):
+    # its own power-up release is printed only when it is missing
+    run(tmp_path / "clean")
+    clean = printed(tmp_path / "clean", "por_fast")
+    folder = tmp_path / "no-power-up"
+    run(folder, slow_low=[(0, 300)])
+    assert printed(folder, "por_fast") == pytest.approx(clean + [3.3], abs=LEVEL)
 
 
 def test_dip_that_stays_above_the_cycle_threshold_prints_a_failing_release(tmp_path, ngspice):
@@ -211,8 +225,11 @@ def test_dip_that_stays_above_the_cycle_threshold_prints_a_failing_release(tmp_p
 
 
 # the guard of the bench against a solution of the kit's resistor model far outside the rails;
-# a window at the top of VDD in the first transient or in the shallow-dip transient
-@pytest.mark.parametrize("where", ["wild", "dip_wild"])
+# a window at the top of VDD in each of the three transients
+GUARDED = {"wild": "the first transient", "slow_wild": "the second transient", "dip_wild": "the shallow dip"}
+
+
+@pytest.mark.parametrize("where", list(GUARDED))
 def test_detector_just_inside_twice_the_top_keeps_its_levels(tmp_path, ngspice, where):
     folder = tmp_path / "inside"
     values = run(folder, **{where: [(200, 205)]}, wild_by=-0.01)
@@ -220,13 +237,12 @@ def test_detector_just_inside_twice_the_top_keeps_its_levels(tmp_path, ngspice, 
     assert "runs again" not in (folder / "ramp.log").read_text()
 
 
-@pytest.mark.parametrize("where", ["wild", "dip_wild"])
+@pytest.mark.parametrize("where", list(GUARDED))
 def test_detector_just_past_twice_the_top_voids_the_run(tmp_path, ngspice, where):
     # the stand-in is the same at the shorter step, so the second run leaves the rails too
     folder = tmp_path / "past"
     with pytest.raises(SimulationError):
         run(folder, **{where: [(200, 205)]}, wild_by=0.01)
-    first, dip = ("the first transient", "the shallow dip")[::1 if where == "wild" else -1]
     log = (folder / "ramp.log").read_text()
-    assert f"{first} took VH and VL past twice the top of VDD" in log
-    assert f"{dip} took VH and VL" not in log
+    for other, name in GUARDED.items():
+        assert (f"{name} took VH and VL past twice the top of VDD" in log) == (other == where)

@@ -1,9 +1,10 @@
+import json
 import math
 from pathlib import Path
 
 import pytest
 
-from padtripsizer import size
+from padtripsizer import size, spice
 
 TARGET = """
 [corner]
@@ -326,3 +327,49 @@ def test_por_pair_under_the_least_width_is_drawn_longer():
     assert (sizes["por"]["w1"], sizes["por"]["l1"]) == (0.6, size.POR_LENGTH)
     size.set_por(sizes, 0.21)
     assert (sizes["por"]["w1"], sizes["por"]["l1"]) == (size.LEAST_WIDTH, 2 * size.POR_LENGTH)
+
+
+def test_a_deck_run_before_is_not_run_again(monkeypatch, tmp_path, root):
+    sizes = json.loads((root / "designs/porbod/sizes.json").read_text())
+    target = size.read_target(root / "designs/porbod/target.toml")
+    decks = []
+
+    def run(deck, folder, **options):
+        decks.append(deck)
+        return {"assert": 2.0 + len(decks) / 100}
+
+    monkeypatch.setattr(size.spice, "run", run)
+    monkeypatch.setattr(size, "TRIMS_RUN", {})
+    first = size.simulate(sizes, target, "10", tmp_path / "a", "assert", 2.15)
+    assert size.simulate(sizes, target, "10", tmp_path / "b", "assert", 2.15) == first
+    wider = json.loads(json.dumps(sizes))
+    size.set_composite("b", 20.0)(wider, 3.0)
+    assert size.simulate(wider, target, "10", tmp_path / "c", "assert", 2.15)["assert"] == pytest.approx(2.02)
+    assert size.simulate(sizes, target, "10", tmp_path / "d", "assert", 2.20)["assert"] == pytest.approx(2.03)
+    assert len(decks) == 3
+
+
+def test_models_share_a_level_only_where_its_devices_agree(root, monkeypatch):
+    sizes = json.loads((root / "designs/porbod/sizes.json").read_text())
+    fits = size.fit.load(size.FITS)
+    longer = json.loads(json.dumps(sizes))
+    longer["logic"]["hold"]["ln"] = 2 * sizes["logic"]["hold"]["ln"]
+    wider = json.loads(json.dumps(sizes))
+    wider["bod"]["composite_a"]["w1"] = wider["bod"]["composite_a"]["w2"] = 2 * size.BASE_WIDTH
+
+    def levels(design):
+        model = size.Model(design, fits, "tt", 50, 1.0)
+        return model.get("hold"), model.get("trip11"), model.get("trip00")
+
+    shared = [levels(design) for design in (sizes, longer, wider)]
+    monkeypatch.setattr(size, "LEVELS_FOUND", {})
+    monkeypatch.setattr(size, "DETECTORS", {})
+    alone = []
+    for design in (sizes, longer, wider):
+        alone.append(levels(design))
+        size.LEVELS_FOUND.clear()
+        size.DETECTORS.clear()
+    assert shared == alone
+    # the hold's length moves the hold alone, the base composite every code
+    assert alone[1][0] != alone[0][0] and alone[1][1:] == alone[0][1:]
+    assert alone[2][0] == alone[0][0] and alone[2][1] != alone[0][1] and alone[2][2] != alone[0][2]

@@ -19,12 +19,12 @@ xdut vdd 0 vref code1 code0 pd rst_n porbod
 cload rst_n 0 1p
 bmargin margin 0 v = v(rst_n) - v(vdd) / 2
 
-* integration as in the ramp testbench, for the same latch hazards
+* integration as in the ramp testbench, with the step held to 2 us
 .option method=gear reltol=1e-4 trtol=1
 
 .control
 set noaskquit
-tran 0.1u 800u 0 0.5u
+tran 0.1u 800u 0 2u
 
 * each window starts 100 us after its code change, so the detector node has settled
 meas tran supply00 avg i(vsupply) from=300u to=399u

@@ -14,10 +14,12 @@
 + wake3={sleep3 + 200u} lift3={wake3 + 100u} back3={lift3 + (vdd - 2.15) / fast}
 
 * second transient: power-up at 2.3 V/ms with PD high, a 20 us collapse to 0.6 V at
-* 23 V/ms, PD low, then a code-00 brown-out to 2.1 V at 2.3 V/ms once the blanking is over
+* 23 V/ms, PD low, then once the blanking is over a code-00 brown-out, at 23 V/ms to
+* 2.95 V and at 2.3 V/ms to 2.1 V and back
 .param ready2={vdd / slow} collapse={ready2 + 100u} bottom={collapse + (vdd - 0.6) / fast}
 + recover={bottom + 20u} restored={recover + (vdd - 0.6) / fast} wake={restored + 150u}
-+ brown={wake + 150u} dip={brown + (vdd - 2.1) / slow} healed={dip + (vdd - 2.1) / slow}
++ brown={wake + 150u} slowed={brown + (vdd - 2.95) / fast} dip={slowed + (2.95 - 2.1) / slow}
++ healed={dip + (vdd - 2.1) / slow}
 
 * each transient runs 100 us past its schedule, which scales with {vdd}
 .csparam first_end={back3 + 100u}
@@ -31,7 +33,7 @@ vfirst w1 0 pwl(0 0 {ready} {vdd} {drop1} {vdd} {floor1} 2.65 {lift1} 2.65 {back
 + {drop2} {vdd} {floor2} 2.40 {lift2} 2.40 {back2} {vdd}
 + {drop3} {vdd} {floor3} 2.15 {lift3} 2.15 {back3} {vdd})
 vsecond w2 0 pwl(0 0 {ready2} {vdd} {collapse} {vdd} {bottom} 0.6 {recover} 0.6 {restored} {vdd}
-+ {brown} {vdd} {dip} 2.1 {healed} {vdd})
++ {brown} {vdd} {slowed} 2.95 {dip} 2.1 {healed} {vdd})
 bsupply vdd 0 v = {phase} > 1.5 ? v(w2) : v(w1)
 vref vref 0 {vref}
 
@@ -59,15 +61,19 @@ bmargin margin 0 v = v(rst_n) - v(vdd) / 2
 bratio ratio 0 v = v(rst_n) / max(v(vdd), 0.1)
 bhalf half 0 v = v(vdd) / 2
 
-* integration and step as in the ramp testbench, for the same latch hazards
+* integration as in the ramp testbench. The first transient holds the step to 1 us: at
+* 2 us with faster falls to its PD pulses the latch let go in one pulse at tt_rl_cl, -40 C.
+* The second holds it to 0.2 us, and the sources of the first transient stay as they were,
+* because the collapse circuit regenerates slowly near its trip and its level moves by
+* several mV with the step or with the breakpoints of any source
 .option method=gear reltol=1e-4 trtol=1
 
 .control
 set noaskquit
 if current_only > 0.5
-  tran 0.1u $&current_end 0 0.2u
+  tran 0.1u $&current_end 0 1u
 else
-  tran 0.1u $&first_end 0 0.2u
+  tran 0.1u $&first_end 0 1u
 end
 
 * power-down current over the last 100 us of the first pulse. The window ends 1 us

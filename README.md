@@ -15,7 +15,7 @@ make
 make test
 ```
 
-`make signoff` runs `signoff run signoff/porbod.toml` on what `make` has built and keeps a copy of its figures in build/values.csv. signoff/pending lists every row, cell and fault of the specification that is not met or not built yet, with its reason and best figure. CI (.ci/run) runs the tests, the build and the whole sign-off, prints that list and prints the schematic table at the typical corner, which gates CI once no spec row is pending. `make schematic-table` runs the schematic table over every corner and sample, and `make crossings` runs the iq testbench at crossings of the specification's ranges and writes doc/crossings.md.
+`make signoff` runs `signoff run signoff/porbod.toml` on what `make` has built and keeps a copy of its figures in build/values.csv. signoff/pending lists every row, cell and fault of the specification that is not met or not built yet, with its reason and best figure. CI (.ci/run) runs the tests, the build and the whole sign-off, prints that list and prints the schematic table at the typical corner, which gates CI once no spec row is pending. `make schematic-table` runs the schematic table over every corner and sample, and `make crossings` runs the iq testbench at crossings of the specification's ranges and writes doc/crossings.md. CI must fit 60 minutes on a machine of two cores, so its cost is counted in core-seconds: `make ci-cost` runs each of its items alone under `time` and counts the ngspice runs of each testbench, and doc/ci-time.md gives the figures.
 
 ## Sizing
 
@@ -30,7 +30,7 @@ make test
 
 A target outside these ranges ends with an error that names the level and its range. Every size is the sizer's choice, the detector current (4.2 uA) and CT (22 by 22 um) included, and each level is sized into its own window, its target plus or minus 200 mV, which is the specification's window at the default target.
 
-The detector follows equations 1.1 and 1.2 of the thesis. The trigger trips come from equations 1.3 to 1.5, taken over weak and strong inversion with the device fits in fits/porbod.json. optuna picks the length of the switched composites that gives the least drawn area, using the cost model of the layout, and scipy solves the widths for the target levels. ngspice then trims the POR input pair, the switched composites and the hold's pull-down on 2.3 V/ms ramps at the target's corner, by bisection from the equations' sizes. A length whose trimmed sizes draw over the specification's 3900 um2 gives way to the next. The sizer then predicts every level as the fast ramp will measure it, the DC level at 60 corners moved by the lag of VH at both MiM corners, corrected by the difference between ngspice and the equations at the target's corner, and trims once more so that each level's spread sits in the middle of its window (the aim). A brown-out aim moves no more than 30 mV from its target, because the equations miss the cold trips of the BOD trigger, while the POR release goes where its spread puts it. `--jobs` (every core by default) spreads the equations over processes and runs the ngspice trims of several bisection steps at once, with the same result as on one core. Sizing the default target took 128 s on 8 cores (`make size` of attempt 10, the time that size-report.md gives), against the one minute aimed at; two switched lengths and two aims are trimmed there, because the first length draws over 3900 um2 and the centred aims break the supply current. The cases testbench sized and swept the 20 targets of tests/cases in 920 s inside the whole sign-off run of attempt 10 (doc/porbod-iterations.rst). The report, designs/porbod/size-report.md, gives the target, the aim and the levels by the equations and by ngspice, the predicted and drawn area, the predicted levels over every corner, and for each level its worst measured margin with its corner, G.a, the shift per volt of the threshold of M2, of every NMOS and of every PMOS, and the temperature slope. The supply current at 3.6 V is a constraint too: the equations give it over every corner and code, and it must stay within the budget. A target whose constraints cannot be met ends with an error that names the binding constraint.
+The detector follows equations 1.1 and 1.2 of the thesis. The trigger trips come from equations 1.3 to 1.5, taken over weak and strong inversion with the device fits in fits/porbod.json. optuna picks the length of the switched composites that gives the least drawn area, using the cost model of the layout, and scipy solves the widths for the target levels. ngspice then trims the POR input pair, the switched composites and the hold's pull-down on 2.3 V/ms ramps at the target's corner, by bisection from the equations' sizes. A length whose trimmed sizes draw over the specification's 3900 um2 gives way to the next. The sizer then predicts every level as the fast ramp will measure it, the DC level at 60 corners moved by the lag of VH at both MiM corners, corrected by the difference between ngspice and the equations at the target's corner, and trims once more so that each level's spread sits in the middle of its window (the aim). A brown-out aim moves no more than 30 mV from its target, because the equations miss the cold trips of the BOD trigger, while the POR release goes where its spread puts it. `--jobs` (every core by default) spreads the equations over processes and runs the ngspice trims of several bisection steps at once, with the same result as on one core. Sizing the default target took 128 s on 8 cores (`make size` of attempt 10, the time that size-report.md gives), against the one minute aimed at; two switched lengths and two aims are trimmed there, because the first length draws over 3900 um2 and the centred aims break the supply current. The cases testbench sized and swept the 20 targets of tests/cases in 644 s on 8 cores, alone (`make ci-cost`, doc/ci-time.md). The report, designs/porbod/size-report.md, gives the target, the aim and the levels by the equations and by ngspice, the predicted and drawn area, the predicted levels over every corner, and for each level its worst measured margin with its corner, G.a, the shift per volt of the threshold of M2, of every NMOS and of every PMOS, and the temperature slope. The supply current at 3.6 V is a constraint too: the equations give it over every corner and code, and it must stay within the budget. A target whose constraints cannot be met ends with an error that names the binding constraint.
 
 `padtripsizer fit` (`make fit`) rewrites fits/porbod.json from ngspice sweeps of the kit's devices. `padtripsizer cases` writes the 20 targets of the accuracy study to tests/cases, and `padtripsizer check tests/cases` (`make check`) sizes each of them and compares the predicted levels with DC sweeps in ngspice. The cases testbench of the sign-off runs that check for the row sizing_accuracy.
 

@@ -13,3 +13,5 @@ a change that mends them shows up as an unexpected pass.
 | tests/test_kit.py::test_res_xhigh_po_follows_its_temperature_coefficient | `make test`, ngspice 45 with the sky130A kit | The body of res_xhigh_po is a resistor whose value is an expression of its own voltage, and ngspice then applies no tc1 or tc2: 52.15 um of the 0.35 um device reads 384.43 kohm at -40 C and 384.40 kohm at 125 C, where its model card gives some 14 % less in the hot. Every resistor-set current of porbod (the detector, the POR and BOD levels) and of the ldo (bias, divider) is therefore simulated without the resistors' temperature drift, in the sizer and in sign-off alike (design review of the regulator plan, finding 13). |
 | tests/test_ldo_hand.py::test_dc_loop_gain_of_the_sized_stages_against_the_loop_bench | `make test` on the ldo sizes of its first sizing | The equations predict 50.0 dB of DC loop gain at tt, 50 C, 3.3 V and 10 mA, and the Tian probe at fb measures 63.5 dB (a factor of 4.7). The equations take the output conductance of every device at 1.5 V across it, while the cascodes and the mirror sit at other voltages in the operating point. |
 | tests/test_ldo_hand.py::test_undershoot_from_the_load_capacitance_and_bandwidth_against_the_step_bench | `make test` on the ldo sizes of its first sizing | The one-pole estimate (load step over CL and the loop's bandwidth) gives 75.3 mV of undershoot at tt, 50 C, and the step testbench measures 16.8 mV. The current-buffer compensation feeds the slope of VOUT to the pass gate through CC and the cascode without waiting for the main loop, which the estimate leaves out. |
+| the ramp testbench's fast cycles and the pd collapse level (no test) | `signoff sim signoff/porbod.toml ramp` and `pd` on the extracted netlist of db95766, every corner, against the same with changed time steps (doc/ci-time.md) | The code-10 and code-11 asserts on the 23 V/ms fall at the cold fs corners move by up to 6.9 mV when the step ceiling goes from 0.2 to 2 us, and by up to 4.6 mV when only the breakpoints of sources that stay idle in that transient change. The collapse level of the pd testbench moves by up to 8.3 mV when only the first transient's sources change. Both are set by a slow regeneration (the BOD trigger near 1.8 V in the cold, the collapse circuit's NAND) that the time steps resolve differently, so their figures carry that much numerical spread, which the benches do not report. |
+| the slow testbench's first release (no test) | `signoff sim signoff/porbod.toml slow` on the extracted netlist of db95766 at step ceilings of 10, 20 and 50 us | At 3 of 126 points an early release on the 50 ms ramp comes or goes with the step: ff_rl_cl, -40 C, VREF 0.98 V reads 2.366 V at 10 us and 2.567 V at 50 us, and tt_rh_ch, -40 C, VREF 0.98 V 2.630 V at 10 us and 2.478 V at 50 us. The stretch row no_false_release therefore depends on the step as well as on the circuit. |
