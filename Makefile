@@ -89,12 +89,17 @@ ci-cost: $(STAMP)
 	rm -rf $(COST) && mkdir -p $(COST)
 	/usr/bin/time -o $(COST)/times.txt -a -f "make %U %S %e" $(MAKE) --no-print-directory all > $(COST)/make.log 2>&1
 	/usr/bin/time -o $(COST)/times.txt -a -f "test %U %S %e" $(MAKE) --no-print-directory test > $(COST)/test.log 2>&1
+	# a missed row ends signoff sim with 1, which still times a whole bench; anything else, or a
+	# bench that left no values, is not a cost
 	for bench in ramp pd slow iq cases; do \
-	  /usr/bin/time -o $(COST)/times.txt -a -f "$$bench %U %S %e" \
-	    signoff sim signoff/porbod.toml $$bench --out $(COST)/$$bench > $(COST)/$$bench.log 2>&1; \
+	  status=0; /usr/bin/time -o $(COST)/times.txt -a -f "$$bench %U %S %e" \
+	    signoff sim signoff/porbod.toml $$bench --out $(COST)/$$bench > $(COST)/$$bench.log 2>&1 || status=$$?; \
+	  if [ $$status -gt 1 ] || [ ! -s $(COST)/$$bench/spec/values.csv ]; then \
+	    echo "ci-cost: signoff sim of $$bench ended with $$status, see $(COST)/$$bench.log" >&2; exit 1; fi; \
 	  echo "$$bench runs $$(find $(COST)/$$bench/spec/$$bench -mindepth 1 -maxdepth 1 -type d | wc -l)" >> $(COST)/times.txt; \
 	done
-	/usr/bin/time -o $(COST)/times.txt -a -f "ldo %U %S %e" signoff run signoff/ldo.toml > $(COST)/ldo.log 2>&1 || true
+	status=0; /usr/bin/time -o $(COST)/times.txt -a -f "ldo %U %S %e" signoff run signoff/ldo.toml > $(COST)/ldo.log 2>&1 || status=$$?; \
+	  [ $$status -le 1 ] || { echo "ci-cost: signoff run of ldo ended with $$status" >&2; exit 1; }
 	cat $(COST)/times.txt
 
 # keep the figures even when sign-off fails, then pass its verdict on
