@@ -76,7 +76,7 @@ m1-turnon: $(STAMP)
 
 # the whole table on the schematic, every corner and sample; before a release
 schematic-table:
-	signoff sim signoff/porbod.toml ramp iq pd slow --schematic --out build/schematic-table
+	signoff sim signoff/porbod.toml ramp iq pd slow wake --schematic --out build/schematic-table
 
 # the iq testbench at crossings of the specification's ranges, written to doc/crossings.md
 crossings: $(STAMP) gds
@@ -91,7 +91,7 @@ ci-cost: $(STAMP)
 	/usr/bin/time -o $(COST)/times.txt -a -f "test %U %S %e" $(MAKE) --no-print-directory test > $(COST)/test.log 2>&1
 	# a missed row ends signoff sim with 1, which still times a whole bench; anything else, or a
 	# bench that left no values, is not a cost
-	for bench in ramp pd slow iq cases; do \
+	for bench in ramp pd slow iq wake cases; do \
 	  status=0; /usr/bin/time -o $(COST)/times.txt -a -f "$$bench %U %S %e" \
 	    signoff sim signoff/porbod.toml $$bench --out $(COST)/$$bench > $(COST)/$$bench.log 2>&1 || status=$$?; \
 	  if [ $$status -gt 1 ] || [ ! -s $(COST)/$$bench/spec/values.csv ]; then \
