@@ -41,7 +41,7 @@ the project's own commands; rows are those of signoff/porbod.toml and its includ
      - PD contradicted the reset rule and was undefined during power-up.
      - high
      - PD acts only while the latch is released (pde = PD and q), masks the reset input and starts the
-       blanking node blk. blk is discharged by a 20 um long mirror of M2, so the blanking time starts
+       blanking node blk. blk is discharged by an 8 um long mirror of M2, so the blanking time starts
        only once the detector conducts again, and it masks the power-up hold too.
      - rows ipd, pd_hold and por_pd of the pd testbench (signoff/pending holds pd_hold and por_pd).
    * - 5
@@ -117,8 +117,9 @@ Cases from the second review
      - Waking from power-down at a supply between the falling and rising trip of code 11 asserts
        RST_N, because VL restarts below the rising trip.
      - high
-     - The rising hysteresis of the BOD trigger (N3) is off while blk masks it, so the trigger wakes on
-       its falling trip. On the schematic at tt, 50 C the pulses at 2.40 and 2.15 V gave a pd_hold
+     - The rising hysteresis of the BOD trigger (N3) is off while blk masks it, and once PD has fallen
+       XKFA and XKFB hold bob in its healthy state until blk falls, so the trigger wakes on its falling
+       trip. On the schematic at tt, 50 C the pulses at 2.40 and 2.15 V gave a pd_hold
        of 0.000 before and 1.000 after. In the run at revision d80c055 the remaining failures are
        pulses taken under the corner's own assert level (see R4).
      - pd_hold at 2.65, 2.40 and 2.15 V for codes 00, 10 and 11 in the pd testbench.
@@ -128,6 +129,12 @@ Cases from the second review
      - Covered. After PD falls and the blanking has passed, a code-00 brown-out to 2.1 V asserts RST_N
        and the recovery releases at the POR level (2.757 V on the schematic at tt, 50 C).
      - the third por_pd of the pd testbench.
+   * - 6.4
+     - A brown-out as PD falls went unreset up to 496 us: the blanking followed the detector
+       current.
+     - high
+     - Shorter blanking (XKN 8 um, XKC 2 by 2 um); bob held healthy meanwhile (XKFA, XKFB).
+     - rows delay00_pd and delay00_pd_deep (wake testbench).
 
 Repair after the first whole sign-off run
 -----------------------------------------

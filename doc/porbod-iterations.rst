@@ -603,3 +603,52 @@ outside lie where por_fast and por_slow miss too (47 above 2.95 V at sf and ss, 
    run of attempt 10. The collapse level at tt, 50 C is 1.70 V of VDD on a fall from 3.3 V
    (collapse_typ), and the power-down current is 61.2 nA at most (ipd, ff_rh_ch, 125 C, 3.6 V),
    against 102.0 nA in attempt 9 (sf_rh_cl, 125 C).
+
+A brown-out that begins as PD falls
+-----------------------------------
+
+Rows delay00_pd and delay00_pd_deep (the wake testbench) take binding row 5 of the brief to a
+code-00 fall at 23 V/ms that begins as PD falls, to 2.15 V and to 0.6 V. In the design of 8f298cc
+blk masked the BOD reset and the hold until a 20 um long mirror of M2 had discharged it, and the
+mirror's current falls with VDD: 78 and 106 of 126 points missed (``signoff sim signoff/porbod.toml
+wake pd`` on its extracted netlist). VH and VL settled within 3 us of PD falling at the two points
+probed (tt and ss_rl_cl, -40 C), against a blanking of 24 to 72 us. Three attempts:
+
+1. XKN 0.84 by 4 um, a mirror five times stronger, nothing else, on signoff's decks of that run with
+   XKN's length changed in the extracted netlist. Both wake rows met at every point (10.5 us at
+   most), but pd_hold missed at 8 points (ss and sf, -40 C, VREF 1.02 V, the pulse at 2.15 V with
+   code 11). There the BOD trigger wakes in its brown-out state with VL at 0.85 V, and with its
+   rising hysteresis off it leaves that state so slowly (bob at 1.96 V of 2.15 V 50 us after PD
+   falls, ss_rl_cl) that blk lets go first. The 20 um mirror hid this, because its blanking
+   outlasted the 100 us before the testbench lifts VDD again.
+2. As 1 with XKFA and XKFB, which hold bob healthy while blk is high after PD falls. On the same
+   decks every point of both wake rows and of pd_hold met, with ipd at 62.6 nA at most and a
+   blanking of 5.3 to 14.6 us. Built through the sizer and the layout generator (the hold trimmed
+   1.53 um long, 3705.1 um2), the whole run (``make signoff`` on the work tree on top of 2e61cef)
+   met both wake rows but missed bod00_slow at ss_rh_cl and ss_rh_ch, 125 C, VREF 1.02 V (2.623 V,
+   2.594 V before), pd_hold at sf_rl_ch, -40 C, VREF 0.98 V, and one point each of bod00_fast and
+   bod10_fast at ff, 50 C, and ipd rose to 145.4 nA. The new floorplan drew the BOD input device
+   XBN1 (1.5 um) as two fingers of 0.75 um, which the kit models with another width bin: with XBN1
+   whole in the same extracted netlist bod00_slow at ss_rh_cl, 125 C reads 2.596 V, and the hold at
+   1.45 um changes nothing there. pd_hold missed because code 11's slow assert at that point moved
+   above the pulse's 2.15 V.
+3. The present design: XKN 0.84 by 8 um and XKC 2 by 2 um (the blanking some four times shorter
+   than in 8f298cc), XKFA and XKFB 0.84 by 0.5 um after XKR in the device list. Of 96 trial layouts
+   (XKN 4 to 20 um, XKC 1 to 4 um, the stack 0.42 to 0.84 um wide and 0.5 or 1 um long, two places
+   in the device list, the hold 1.45 or 1.53 um) none drew XBN1 whole and XBN2 in two fingers as
+   8f298cc does; this one draws both whole, as the schematic has them. The sizer trims the hold 1.47
+   um long and the block draws 3798.3 um2. Its whole run (``make signoff`` on the work tree on top
+   of 2e61cef, spec items in 2171 s) meets delay00_pd and delay00_pd_deep at every point (11.1 us at
+   most, fs_rl_ch, -40 C, VREF 0.98 V) and pd_hold at every pulse; the blanking is 10.68 us at tt,
+   50 C, 3.3 V and 6.6 to 17.1 us over the corners.
+
+Against 8f298cc point by point, the run of attempt 3 gains two points of bod00_fast, five of
+bod10_fast, three of bod11_fast, two of step11_fast and two of por_slow, and loses one point of
+bod00_fast (fs_rh_cl, -40 C, VREF 0.98 V, 2.201 to 2.185 V), one of bod10_fast (fs_rl_cl, 50 C,
+VREF 0.98 V, 1.950 to 1.938 V), two of por_fast and one of por_pd by under 1 mV across a limit, and
+bod11_fast_mc at one mismatch sample (1.694 V at tt, 125 C, sample 9), whose samples are drawn
+afresh for the new device list. The power-down current is 146.6 nA at most at 125 C, 3.6 V (61.2 nA
+before) and 150 nA at -40 C, 3.3 V. At tt, 125 C, 3.6 V cr rests at 0.53 V 17 us after PD rises
+(0.15 V before) and XCQ leaks from q while cr decays through XCR; the extracted netlist couples bob
+(3.8 fF) and the stack's middle node (2.4 fF) onto cr, and both rise with PD. The collapse level at
+tt, 50 C rose from 1.70 to 1.84 V; that shift was not traced.

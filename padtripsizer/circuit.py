@@ -121,7 +121,8 @@ def devices(sizes):
         return items
 
     # while blk masks the trigger its rising hysteresis is off, so that a wake-up from
-    # power-down between the two trips of a code comes back on the falling trip
+    # power-down between the two trips of a code comes back on the falling trip (XKFA and
+    # XKFB below hold bob healthy meanwhile)
     out += schmitt("XB", "vl", "bob", bod, bod_pullup, hysteresis="bobh")
     out += inverter("XBHI", "bob", "bobn", logic["gate"], "bod")
     out += nor2("XBHN", "bobn", "blk", "bobh", logic["gate"], "bod")
@@ -177,7 +178,9 @@ def devices(sizes):
     out += inverter("XPI", "pdeb", "pde", logic["gate"], "logic")
 
     # blanking after power-down: fast charge, then a discharge by a small mirror of
-    # M2, so that the blanking time starts only once the detector conducts again
+    # M2, so that the blanking time starts only once the detector conducts again. The
+    # mirror (8 um long) and XKC (2 by 2 um) end it in some 10 us at 3.3 V, before a
+    # supply that falls at 23 V/ms from the moment PD falls reaches the code-00 level
     blank = logic["blank"]
     out.append(_mos("pmos", "XKP", "blk", "pdeb", "VDD", blank["wp"], blank["lp"], "logic"))
     out.append(_mos("nmos", "XKN", "blk", "vm", "VSS", blank["wn"], blank["ln"], "logic"))
@@ -186,6 +189,12 @@ def devices(sizes):
     # in reset there is nothing to mask; without this leakage lifts blk on a slow
     # power-up when hot, and the mask would switch the hold off
     out.append(_mos("nmos", "XKR", "blk", "qb", "VSS", blank["wr"], blank["lr"], "logic"))
+    # after PD falls (pdeb high) and while blk is high, bob is held in its healthy state, so
+    # the trigger leaves the blanking on its falling trip however slowly it would switch on
+    # its own near a trip, and the blanking need only cover the settling of VH. In
+    # power-down pdeb is low and the stack draws nothing through the trigger
+    out += [_mos("nmos", "XKFA", "bob", "blk", "xkf_x", blank["wf"], blank["lf"], "logic"),
+            _mos("nmos", "XKFB", "xkf_x", "pdeb", "VSS", blank["wf"], blank["lf"], "logic")]
     out += inverter("XKI", "blk", "maskb", logic["gate"], "logic")
     return out
 

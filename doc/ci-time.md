@@ -27,7 +27,12 @@ in. make, make test and the slow testbench before ran beside other simulations, 
 | `signoff run signoff/ldo.toml` | about 210 | 189 | 182 | 25 |
 | sum | | 22,396 | 14,891 | |
 
-The items add up to two thirds of what they took. The budget of CI is 11,000 core-seconds, and
+The wake testbench (a code-00 brown-out that begins as PD falls, rows delay00_pd and
+delay00_pd_deep) came later: 126 ngspice runs, 1,136 core-seconds and 171 s of wall time for
+`signoff sim signoff/porbod.toml wake` beside `make test`, on the work tree of the commit that
+brought in its design (sum of the items with it: 16,027).
+
+The items before the wake testbench add up to two thirds of what they took. The budget of CI is 11,000 core-seconds, and
 7,200 (60 minutes on two cores) is the aim. The figures below say why most of the rest is held.
 
 ## Shorter testbenches

@@ -15,3 +15,4 @@ a change that mends them shows up as an unexpected pass.
 | tests/test_ldo_hand.py::test_undershoot_from_the_load_capacitance_and_bandwidth_against_the_step_bench | `make test` on the ldo sizes of its first sizing | The one-pole estimate (load step over CL and the loop's bandwidth) gives 75.3 mV of undershoot at tt, 50 C, and the step testbench measures 16.8 mV. The current-buffer compensation feeds the slope of VOUT to the pass gate through CC and the cascode without waiting for the main loop, which the estimate leaves out. |
 | the ramp testbench's fast cycles and the pd collapse level (no test) | `signoff sim signoff/porbod.toml ramp` and `pd` on the extracted netlist of db95766, every corner, against the same with changed time steps (doc/ci-time.md) | The code-10 and code-11 asserts on the 23 V/ms fall at the cold fs corners move by up to 6.9 mV when the step ceiling goes from 0.2 to 2 us, and by up to 4.6 mV when only the breakpoints of sources that stay idle in that transient change. The collapse level of the pd testbench moves by up to 8.3 mV when only the first transient's sources change. Both are set by a slow regeneration (the BOD trigger near 1.8 V in the cold, the collapse circuit's NAND) that the time steps resolve differently, so their figures carry that much numerical spread, which the benches do not report. |
 | the slow testbench's first release (no test) | `signoff sim signoff/porbod.toml slow` on the extracted netlist of db95766 at step ceilings of 10, 20 and 50 us | At 3 of 126 points an early release on the 50 ms ramp comes or goes with the step: ff_rl_cl, -40 C, VREF 0.98 V reads 2.366 V at 10 us and 2.567 V at 50 us, and tt_rh_ch, -40 C, VREF 0.98 V 2.630 V at 10 us and 2.478 V at 50 us. The stretch row no_false_release therefore depends on the step as well as on the circuit. |
+| power-down left with VDD under M1's turn-on (no test) | scratch transients of the extracted netlist of this change at three points, code 00: power-up to 3.3 V, PD high, VDD down at 2.3 V/ms to 1.8 V, PD low 100 us later, 300 us at 1.8 V | The blanking ends once the mirror of M2 has discharged blk, and under the turn-on of M1 the mirror carries nothing. RST_N asserts 75 us after PD falls at tt, 50 C, VREF 0.98 V and 24 us after at ff_rl_cl, 125 C, VREF 0.98 V, but never at ss_rl_cl, -40 C, VREF 1.02 V, where the mask does not let go; the collapse circuit resets only on a fall of some 1.6 V from the VDD at which PD rose. The design of 8f298cc gave 289 and 67 us and never. No row of the specification and no testbench takes power-down through such a brown-out. |
