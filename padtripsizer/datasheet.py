@@ -133,13 +133,14 @@ def typical(found):
 
 def typical_of(name, values):
     """The typical value of a row: its own at tt, else the mean of its own values at tt, 50 C (the
-    two ends of VREF, or the mismatch samples), else that of its _typ row."""
+    two ends of VREF, or the mismatch samples), else the mean of its own values at tt under its own
+    conditions (ipd runs at 125 C, 3.6 V only). Never the value of another row."""
     found = typical(values.get(name, []))
     if found is None:
-        ends = [value for where, value in values.get(name, []) if where.startswith(f"{TYPICAL} temp=50 ")]
+        own = values.get(name, [])
+        ends = [value for where, value in own if where.startswith(f"{TYPICAL} temp=50 ")]
+        ends = ends or [value for where, value in own if where.startswith(f"{TYPICAL} ")]
         found = sum(ends) / len(ends) if ends else None
-    if found is None:
-        found = typical(values.get(f"{name}_typ", []))
     return found
 
 
@@ -327,28 +328,36 @@ def document(rows, values, units, pending, table, run):
               "| Condition | Range |", "|---|---|",
               "| VDD | 0 to 3.6 V, ramps of 2.3 and 23 V/ms in the testbenches |",
               "| Temperature | -40 to 125 C |",
-              "| VREF | 0.98 to 1.02 V |",
+              "| VREF | 0.98 to 1.02 V from the start of the VDD ramp |",
               "| CODE1, CODE0, PD | CMOS levels of VDD, changed only while VDD is healthy |",
               "| RST_N load | 1 pF |", "",
+              "A VREF that comes up after VDD has started to rise can release RST_N below the POR level, "
+              "because with the gate of M1 low the detector reads a healthy supply.", "",
               "## Levels", "",
               "| CODE1 | CODE0 | Brown-out assert, typical (V) |", "|---|---|---|"]
     lines += [f"| {one} | {zero} | {typical_of[level]:.3f} |" for one, zero, level in CODES]
     lines += ["",
               f"The POR release is {typical_of['release']:.3f} V and the POR trigger's falling trip "
               f"{typical_of['por_fall']:.3f} V, typical. A brown-out asserts RST_N within the delay rows "
-              "below and the release waits for the POR level.", "",
+              "below, except at fs, -40 C, VREF 0.98 V, where codes 10 and 11 assert only once VDD rises "
+              "again after a fast fall, and the release waits for the POR level.", "",
               "## Power-down", "",
               "PD takes effect only while RST_N is released, so an undefined PD during power-up cannot stop "
               "the first release. While PD is high the detector is off, RST_N holds high and brown-outs are "
               "not detected. A supply collapse during power-down still resets the block: typically at "
               f"{typical_of['collapse']:.2f} V on a fall from 3.3 V. When PD falls, the brown-out output stays "
-              f"masked for the blanking time ({typical_of['blanking']:.1f} us typical), after which a supply "
-              "that fell during power-down asserts RST_N at once.", "",
+              f"masked for the blanking time ({typical_of['blanking']:.1f} us typical at VDD 3.3 V), after which "
+              "a supply that fell during power-down asserts RST_N at once. The blanking is longer at a lower "
+              "VDD, because the mirror that ends it carries the detector's current, and with VDD held under "
+              "the turn-on of M1 it may not end at all, so that no reset comes (1.8 V at ss, -40 C, VREF "
+              "1.02 V; tests/misses.md). The power-down currents below are averaged over the 100 us that end "
+              "1 us before PD falls, 99 to 199 us after PD rose, before the current has settled.", "",
               "## Binding rows", "",
               "Lowest and highest are over every corner, temperature, VREF end and mismatch sample that "
               "the row runs at, with the place of each. The typical value is the row's own at tt, 50 C, VREF "
               "1.0 V, or the mean of its values at tt, 50 C (both VREF ends, or every mismatch sample), under the "
-              "row's own conditions.", ""]
+              "row's own conditions; a row that runs at 125 C only (ipd) gives the mean of its values at tt "
+              "there.", ""]
     lines += row_table(binding, values, units, pending)
     lines += ["", "## Stretch and typical rows", ""]
     lines += row_table(stretch, values, units, pending)

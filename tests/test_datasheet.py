@@ -34,6 +34,17 @@ def test_lowest_highest_and_typical_in_either_order(order):
     assert result["state"] == "met"
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_row_run_only_hot_takes_its_own_typical_there_and_not_its_typ_row(order):
+    # ipd runs at 125 C, 3.6 V only; ipd_typ is the current at 3.3 V, 50 C, another condition
+    own = [("tt temp=125 vdd=3.6 vref=0.98", 64.0), ("tt temp=125 vdd=3.6 vref=1.02", 66.0),
+           ("ff_rh_ch temp=125 vdd=3.6 vref=1.02", 146.0)][::order]
+    values = {"ipd": own, "ipd_typ": [("tt", 4.0)]}
+    assert datasheet.typical_of("ipd", values) == pytest.approx(65.0)
+    # a row with no value at tt at all has no typical
+    assert datasheet.typical_of("ipd", {"ipd": own[-1:] if order == 1 else own[:1], "ipd_typ": [("tt", 4.0)]}) is None
+
+
 def test_a_value_just_past_a_limit_misses_and_names_its_pending_row():
     found = [("tt", 2.41), ("ss_rh_cl temp=125 vref=1.02", 2.601), ("ff_rl_ch temp=-40 vref=0.98", 2.2)]
     assert datasheet.summary(ROW, found, {})["state"] == "missed, 1 of 3 outside"

@@ -6,6 +6,8 @@
 // bod11 1.896 V (bod11_slow_typ)
 // collapse 1.84 V (collapse_typ)
 // blanking 10.68 us (blanking_typ)
+// blanking_typ is taken with VDD at 3.3 V: the cell blanks longer at a lower VDD, and this
+// model blanks for BLANKING_US at any VDD
 
 `timescale 1ns/1ps
 

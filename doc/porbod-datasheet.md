@@ -22,9 +22,11 @@ Every figure below comes from `signoff run signoff/porbod.toml` on the extracted
 |---|---|
 | VDD | 0 to 3.6 V, ramps of 2.3 and 23 V/ms in the testbenches |
 | Temperature | -40 to 125 C |
-| VREF | 0.98 to 1.02 V |
+| VREF | 0.98 to 1.02 V from the start of the VDD ramp |
 | CODE1, CODE0, PD | CMOS levels of VDD, changed only while VDD is healthy |
 | RST_N load | 1 pF |
+
+A VREF that comes up after VDD has started to rise can release RST_N below the POR level, because with the gate of M1 low the detector reads a healthy supply.
 
 ## Levels
 
@@ -35,15 +37,15 @@ Every figure below comes from `signoff run signoff/porbod.toml` on the extracted
 | 1 | 0 | 2.157 |
 | 1 | 1 | 1.896 |
 
-The POR release is 2.721 V and the POR trigger's falling trip 2.541 V, typical. A brown-out asserts RST_N within the delay rows below and the release waits for the POR level.
+The POR release is 2.721 V and the POR trigger's falling trip 2.541 V, typical. A brown-out asserts RST_N within the delay rows below, except at fs, -40 C, VREF 0.98 V, where codes 10 and 11 assert only once VDD rises again after a fast fall, and the release waits for the POR level.
 
 ## Power-down
 
-PD takes effect only while RST_N is released, so an undefined PD during power-up cannot stop the first release. While PD is high the detector is off, RST_N holds high and brown-outs are not detected. A supply collapse during power-down still resets the block: typically at 1.84 V on a fall from 3.3 V. When PD falls, the brown-out output stays masked for the blanking time (10.7 us typical), after which a supply that fell during power-down asserts RST_N at once.
+PD takes effect only while RST_N is released, so an undefined PD during power-up cannot stop the first release. While PD is high the detector is off, RST_N holds high and brown-outs are not detected. A supply collapse during power-down still resets the block: typically at 1.84 V on a fall from 3.3 V. When PD falls, the brown-out output stays masked for the blanking time (10.7 us typical at VDD 3.3 V), after which a supply that fell during power-down asserts RST_N at once. The blanking is longer at a lower VDD, because the mirror that ends it carries the detector's current, and with VDD held under the turn-on of M1 it may not end at all, so that no reset comes (1.8 V at ss, -40 C, VREF 1.02 V; tests/misses.md). The power-down currents below are averaged over the 100 us that end 1 us before PD falls, 99 to 199 us after PD rose, before the current has settled.
 
 ## Binding rows
 
-Lowest and highest are over every corner, temperature, VREF end and mismatch sample that the row runs at, with the place of each. The typical value is the row's own at tt, 50 C, VREF 1.0 V, or the mean of its values at tt, 50 C (both VREF ends, or every mismatch sample), under the row's own conditions.
+Lowest and highest are over every corner, temperature, VREF end and mismatch sample that the row runs at, with the place of each. The typical value is the row's own at tt, 50 C, VREF 1.0 V, or the mean of its values at tt, 50 C (both VREF ends, or every mismatch sample), under the row's own conditions; a row that runs at 125 C only (ipd) gives the mean of its values at tt there.
 
 | Row | Condition | Min | Max | Lowest | Typical | Highest | Unit | State |
 |---|---|---|---|---|---|---|---|---|
@@ -62,7 +64,7 @@ Lowest and highest are over every corner, temperature, VREF end and mismatch sam
 | iq00 | Static supply current at 3.6 V, code 00 |  | 15 | 9.21 (ss_rh_cl temp=-40 vdd=3.6 vref=0.98) | 11.46 | 14.45 (ff_rl_ch temp=125 vdd=3.6 vref=1.02) | uA | met |
 | iq10 | Static supply current at 3.6 V, code 10 |  | 15 | 6.631 (ss_rh_ch temp=-40 vdd=3.6 vref=0.98) | 8.509 | 10.99 (ff_rl_cl temp=125 vdd=3.6 vref=1.02) | uA | met |
 | iq11 | Static supply current at 3.6 V, code 11 |  | 15 | 5.563 (ss_rh_cl temp=-40 vdd=3.6 vref=0.98) | 7.238 | 9.45 (ff_rl_cl temp=125 vdd=3.6 vref=1.02) | uA | met |
-| ipd | Supply current with power-down asserted, 125 C, 3.6 V |  | 200 | 32.19 (ss_rh_ch temp=125 vdd=3.6 vref=0.98) | 36.89 | 146.6 (ff_rh_cl temp=125 vdd=3.6 vref=0.98) | nA | met |
+| ipd | Supply current with power-down asserted, 125 C, 3.6 V |  | 200 | 32.19 (ss_rh_ch temp=125 vdd=3.6 vref=0.98) | 64.27 | 146.6 (ff_rh_cl temp=125 vdd=3.6 vref=0.98) | nA | met |
 | delay00 | Reset assert delay after VDD falls through 2.40 V, code 00, -23 V/ms |  | 50 | -6.022 (ss_rh_cl temp=125 vref=1.02) | 1.371 | 11.15 (fs_rl_ch temp=-40 vref=0.98) | us | met |
 | delay10 | Reset assert delay after VDD falls through 2.15 V, code 10, -23 V/ms |  | 50 | -5.173 (sf_rh_cl temp=-40 vref=1.02) | 2.478 | 129.6 (fs_rl_ch temp=-40 vref=0.98) | us | missed, 4 of 126 outside, pending |
 | delay11 | Reset assert delay after VDD falls through 1.90 V, code 11, -23 V/ms |  | 50 | -7.637 (sf_rh_cl temp=-40 vref=1.02) | 2.636 | 118.8 (fs_rh_ch temp=-40 vref=0.98) | us | missed, 4 of 126 outside, pending |
@@ -137,7 +139,7 @@ These items of the specification or of the hand-over are not met or not built ye
 | porbod:spec:bod11_slow | worst 2.125 V at ss_rh_cl -40 C VREF 1.02 (16 of 126 outside: 8 low down to 1.678 V at ff and fs, 125 C, 8 high at ss and sf, -40 C, where the hold sets the level) |
 | porbod:spec:step11_fast | worst -0.001 V at fs_rh_ch -40 C VREF 0.98 (2 of 126 outside, both at fs, -40 C); codes 10 and 11 both land on the hold there |
 | porbod:spec:delay10 | worst 129.6 us at fs_rl_ch -40 C VREF 0.98 (4 of 126 outside, all at fs, -40 C, VREF 0.98 V); on the 23 V/ms fall there code 10 waits for the hold (pull-down trimmed 1.47 um long) and does not assert while VDD falls: the figure is the assert on the way back up from the testbench's 0.6 V bottom |
-| porbod:spec:delay11 | worst 118.8 us at fs_rh_ch -40 C VREF 0.98 (4 of 126 outside, all at fs, -40 C, VREF 0.98 V); the same cause as delay10 |
+| porbod:spec:delay11 | worst 118.8 us at fs_rh_ch -40 C VREF 0.98 (4 of 126 outside, all at fs, -40 C, VREF 0.98 V); as for delay10, code 11 waits for the hold there and does not assert while VDD falls: the figure is the assert on the way back up from the testbench's 0.6 V bottom |
 | porbod:spec:por_pd | worst 3.063 V at sf_rh_ch 125 C VREF 1.02 (40 of 378 outside at 20 points, where the release itself is: 20 low down to 2.493 V at fs, -40 and 50 C, 20 high at sf and ss, 125 C and sf, 50 C); every collapse with PD high resets and releases |
 | porbod:spec:por_fast_mc | worst 2.983 V at tt 125 C sample 3 (7 of 354 outside, at 2 of 90 samples, both at 125 C) |
 | porbod:spec:bod11_fast_mc | worst 1.694 V at tt 125 C sample 9 (1 of 90 outside); the mismatch samples are drawn afresh for a device list that gained XKFA and XKFB, and at those of 8f298cc every sample was met (lowest 1.710 V) |
