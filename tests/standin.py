@@ -14,3 +14,11 @@ def hysteretic(level, release):
         "cheld held vss 1n",
         "bgate gate vss v = v(held, vss) > 0.5 ? v(down, vss) : v(up, vss)",
     ]
+
+
+def windows(spans, node):
+    """PWL of time that takes each (start, stop, value) span in us, with 0.1 us edges, and is 0 elsewhere."""
+    points = ["0 0"]
+    for start, stop, value in sorted(spans):
+        points += [f"{start - 0.05}u 0", f"{start + 0.05}u {value}", f"{stop - 0.05}u {value}", f"{stop + 0.05}u 0"]
+    return f"v{node} {node} vss pwl({' '.join(points)})"

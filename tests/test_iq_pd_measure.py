@@ -6,7 +6,7 @@ import pytest
 
 from padtripsizer import spice
 from padtripsizer.spice import SimulationError
-from standin import hysteretic
+from standin import hysteretic, windows
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches" / "porbod"
@@ -46,14 +46,6 @@ def schedule(vdd=VDD):
     times["wake"] = times["restored"] + 150
     times["brown"] = times["wake"] + 150
     return times
-
-
-def windows(spans, node):
-    """PWL of time that takes each (start, stop, value) span in us, with 0.1 us edges, and is 0 elsewhere."""
-    points = ["0 0"]
-    for start, stop, value in sorted(spans):
-        points += [f"{start - 0.05}u 0", f"{start + 0.05}u {value}", f"{stop - 0.05}u {value}", f"{stop + 0.05}u 0"]
-    return f"v{node} {node} vss pwl({' '.join(points)})"
 
 
 def stand_in(currents=(10e-6, 8e-6, 6e-6), sleeping=100e-9, release=RELEASE, first=(), second=None,

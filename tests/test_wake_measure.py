@@ -6,7 +6,7 @@ import pytest
 
 from padtripsizer import spice
 from padtripsizer.spice import SimulationError
-from standin import hysteretic
+from standin import hysteretic, windows
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "porbod" / "wake.sp"
@@ -36,14 +36,6 @@ def schedule(vdd=VDD):
         times[f"lift{cycle}"] = times[f"floor{cycle}"] + 300
         back = times[f"back{cycle}"] = times[f"lift{cycle}"] + (vdd - floor) / FAST
     return times
-
-
-def windows(spans, node):
-    """PWL of time that takes each (start, stop, value) span in us, with 0.1 us edges, and is 0 elsewhere."""
-    points = ["0 0"]
-    for start, stop, value in sorted(spans):
-        points += [f"{start - 0.05}u 0", f"{start + 0.05}u {value}", f"{stop - 0.05}u {value}", f"{stop + 0.05}u 0"]
-    return f"v{node} {node} vss pwl({' '.join(points)})"
 
 
 def stand_in(spans=()):
