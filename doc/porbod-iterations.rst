@@ -611,8 +611,9 @@ Rows delay00_pd and delay00_pd_deep (the wake testbench) take binding row 5 of t
 code-00 fall at 23 V/ms that begins as PD falls, to 2.15 V and to 0.6 V. In the design of 8f298cc
 blk masked the BOD reset and the hold until a 20 um long mirror of M2 had discharged it, and the
 mirror's current falls with VDD: 78 and 106 of 126 points missed (``signoff sim signoff/porbod.toml
-wake pd`` on its extracted netlist). VH and VL settled within 3 us of PD falling at the two points
-probed (tt and ss_rl_cl, -40 C), against a blanking of 24 to 72 us. Three attempts:
+wake pd`` on its extracted netlist). In two probes bob was low 6 us after PD fell (schematic, tt,
+-40 C, VREF 1.02 V, VDD falling) and VH within 2 mV of its final value after 3 us (extracted netlist
+with XKN 4 um long, ss_rl_cl, -40 C, 2.15 V), against a blanking of 24 to 72 us. Three attempts:
 
 1. XKN 0.84 by 4 um, a mirror five times stronger, nothing else, on signoff's decks of that run with
    XKN's length changed in the extracted netlist. Both wake rows met at every point (10.5 us at
@@ -633,7 +634,7 @@ probed (tt and ss_rl_cl, -40 C), against a blanking of 24 to 72 us. Three attemp
    1.45 um changes nothing there. pd_hold missed because code 11's slow assert at that point moved
    above the pulse's 2.15 V.
 3. The present design: XKN 0.84 by 8 um and XKC 2 by 2 um (the blanking some four times shorter
-   than in 8f298cc), XKFA and XKFB 0.84 by 0.5 um after XKR in the device list. Of 96 trial layouts
+   than in 8f298cc), XKFA and XKFB 0.84 by 0.5 um after XKR in the device list. Of 114 trial layouts
    (XKN 4 to 20 um, XKC 1 to 4 um, the stack 0.42 to 0.84 um wide and 0.5 or 1 um long, two places
    in the device list, the hold 1.45 or 1.53 um) none drew XBN1 whole and XBN2 in two fingers as
    8f298cc does; this one draws both whole, as the schematic has them. The sizer trims the hold 1.47
