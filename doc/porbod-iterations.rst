@@ -607,7 +607,7 @@ outside lie where por_fast and por_slow miss too (47 above 2.95 V at sf and ss, 
 A brown-out that begins as PD falls
 -----------------------------------
 
-Rows delay00_pd and delay00_pd_deep (the wake testbench) take binding row 5 of the brief to a
+Rows delay00_pd and delay00_pd_deep (the wake testbench) take row 5 of the specification to a
 code-00 fall at 23 V/ms that begins as PD falls, to 2.15 V and to 0.6 V. In the design of 8f298cc
 blk masked the BOD reset and the hold until a 20 um long mirror of M2 had discharged it, and the
 mirror's current falls with VDD: 78 and 106 of 126 points missed (``signoff sim signoff/porbod.toml

@@ -42,7 +42,8 @@ def test_a_row_run_only_hot_takes_its_own_typical_there_and_not_its_typ_row(orde
     values = {"ipd": own, "ipd_typ": [("tt", 4.0)]}
     assert datasheet.typical_of("ipd", values) == pytest.approx(65.0)
     # a row with no value at tt at all has no typical
-    assert datasheet.typical_of("ipd", {"ipd": own[-1:] if order == 1 else own[:1], "ipd_typ": [("tt", 4.0)]}) is None
+    hot_corner = [("ff_rh_ch temp=125 vdd=3.6 vref=1.02", 146.0)]
+    assert datasheet.typical_of("ipd", {"ipd": hot_corner, "ipd_typ": [("tt", 4.0)]}) is None
 
 
 def test_a_value_just_past_a_limit_misses_and_names_its_pending_row():
