@@ -24,6 +24,8 @@ class Device:
     well: str = ""
     group: str = ""
     pins: list = field(default_factory=list)
+    # a lying gate contacted at its channel end only (the layout's concern)
+    gate_end: bool = False
 
     @property
     def model(self):
@@ -124,6 +126,11 @@ def devices(sizes):
     # power-down between the two trips of a code comes back on the falling trip (XKFA and
     # XKFB below hold bob healthy meanwhile)
     out += schmitt("XB", "vl", "bob", bod, bod_pullup, hysteresis="bobh")
+    # the poly of P6's gates beyond their diffusion lies over the well, and couples bob to VDD,
+    # which holds back bob's rise while VDD falls; their contacts sit at the channel end only
+    for device in out:
+        if device.name.startswith("XBP6"):
+            device.gate_end = True
     out += inverter("XBHI", "bob", "bobn", logic["gate"], "bod")
     out += nor2("XBHN", "bobn", "blk", "bobh", logic["gate"], "bod")
 

@@ -56,11 +56,11 @@ def parts(sizes):
             if device.well == "own":
                 if device.kind != "pmos":
                     raise LayoutError(f"{device.name}: only a PMOS can have a well of its own")
-                own.append(prim.Mos(device.name, device.kind, w, l, device.nets, body, False))
+                own.append(prim.Mos(device.name, device.kind, w, l, device.nets, body, False, gate_end=device.gate_end))
             elif body != RAILS[device.kind]:
                 raise LayoutError(f"{device.name}: body on {body}, but the shared rings are on {RAILS[device.kind]}")
             else:
-                mos.append(prim.Mos(device.name, device.kind, w, l, device.nets, body, True))
+                mos.append(prim.Mos(device.name, device.kind, w, l, device.nets, body, True, gate_end=device.gate_end))
         elif device.kind == "res":
             if round(device.w, 2) not in circuit.RESISTOR_WIDTHS:
                 raise LayoutError(f"{device.name}: width {device.w} um is not a kit width this layout draws")

@@ -16,6 +16,8 @@ GATE_TO_LICON = 55
 ENDCAP = 130
 TAP_SPACE = {"nmos": 370, "pmos": 270}
 GATE_HEAD = 595
+# contacts at the channel end of a gate_end gate
+HEAD_CUTS = 2
 PC_FROM_DIFF = {"nmos": 190, "pmos": 235}
 # a wall between two NMOS is 0.33 um, so that the HVNTM that Magic grows 0.185 um around
 # each one stays 0.7 um from its neighbour's
@@ -212,6 +214,7 @@ class Mos:
     ring_is_rail: bool
     fingers: int = 1
     upright: bool = True
+    gate_end: bool = False     # a lying gate's contacts only at its channel end
 
     @property
     def space(self):
@@ -376,10 +379,16 @@ class Mos:
         shapes.box(layers.DIFF, x0, y0, x1, y1)
         shapes.box(IMPLANTS[kind], x0 - space // 2, y0 - space // 2, self.width - IMPLANT, y1 + space // 2)
 
-        # the gate and its contacts at the right
+        # the gate and its contacts at the right, along the gate or, for gate_end, in a head at its
+        # channel end, where the rest of the gate keeps only the endcap past the diffusion
         gx = x1 + PC_FROM_DIFF[kind]
-        shapes.box(layers.POLY, x0 - ENDCAP, gate_bottom, gx + CUT + 50, gate_top)
         places = cuts(gate_bottom + LI_END, gate_top - LI_END, CUT, CUT_PITCH)
+        if self.gate_end:
+            places = places[-HEAD_CUTS:]
+            shapes.box(layers.POLY, x0 - ENDCAP, gate_bottom, x1 + ENDCAP, gate_top)
+            shapes.box(layers.POLY, x1, places[0] - LI_END, gx + CUT + 50, gate_top)
+        else:
+            shapes.box(layers.POLY, x0 - ENDCAP, gate_bottom, gx + CUT + 50, gate_top)
         for y in places:
             shapes.box(layers.LICON, gx, y, gx + CUT, y + CUT)
         low, high = places[0] - LI_END, places[-1] + CUT + LI_END
