@@ -151,3 +151,28 @@ def test_main_reports_bad_input(tmp_path, capsys):
     assert block.main([str(tmp_path / "absent.json"), str(tmp_path / "out.gds")]) != 0
     assert "block:" in capsys.readouterr().err
     assert not (tmp_path / "out.gds").exists()
+
+
+def drawn_gate(gate_end, height=21120):
+    """Poly of one lying 0.42 by 20 um PMOS drawn in a hole of height, and its pins."""
+    from padtripsizer.layout import primitives as prim
+    device = prim.Mos("XP", "pmos", 420, 20000, {"d": "a", "g": "g", "s": "b", "b": "VDD"}, "VDD", True, gate_end=gate_end)
+    assert device.fit(height) is not None and not device.upright
+    canvas = prim.Canvas()
+    pins = device.draw(prim.Frame(canvas, 0, 0, height, False), height, far_wall=290, near_wall=290)
+    return canvas.regions[layers.POLY].merged(), canvas.regions[layers.LICON].merged(), pins, device.width
+
+
+def test_a_gate_contacted_at_its_end_sheds_poly_but_keeps_its_place():
+    poly, licon, pins, width = drawn_gate(False)
+    end_poly, end_licon, end_pins, end_width = drawn_gate(True)
+    assert (end_pins, end_width) == (pins, width)
+    # the 1.0 um wide gate keeps its 0.13 um endcaps, 0.68 um in all, and a head at its channel end
+    assert end_poly.area() < 0.72 * poly.area()
+    assert end_poly.bbox().top == poly.bbox().top
+    assert end_licon.count() < licon.count()
+
+
+def test_only_the_bod_feedback_stack_is_contacted_at_its_end(sizes):
+    ends = sorted(device.name for device in circuit.devices(sizes) if device.gate_end)
+    assert ends == sorted(["XBP6"] + [f"XBP6{chr(ord('A') + k)}" for k in range(sizes["bod"]["n6"] - 1)])
