@@ -135,6 +135,12 @@ Cases from the second review
      - high
      - Shorter blanking (XKN 8 um, XKC 2 by 2 um); bob held healthy meanwhile (XKFA, XKFB).
      - rows delay00_pd and delay00_pd_deep (wake testbench).
+   * - 6.5
+     - Fast code-00 and code-10 asserts at fs lost two points since 8f298cc.
+     - medium
+     - Open: P6's gates contacted at their channel end (bob to VDD 26.9 fF, was 45.2); both points
+       still short.
+     - rows bod00_fast and bod10_fast.
 
 Repair after the first whole sign-off run
 -----------------------------------------

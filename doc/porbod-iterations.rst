@@ -653,3 +653,88 @@ before) and 150 nA at -40 C, 3.3 V. At tt, 125 C, 3.6 V cr rests at 0.53 V 17 us
 (0.15 V before) and XCQ leaks from q while cr decays through XCR; the extracted netlist couples bob
 (3.8 fF) and the stack's middle node (2.4 fF) onto cr, and both rise with PD. The collapse level at
 tt, 50 C rose from 1.70 to 1.84 V; that shift was not traced.
+
+Fast brown-out asserts at fs
+----------------------------
+
+Two points of row 2 that 8f298cc met read under their limits in d653fb8, on the 23 V/ms fall: code 00
+at fs_rh_cl, -40 C, VREF 0.98 V (2.201 V in 8f298cc, 2.185 V) and code 10 at fs_rl_cl, 50 C, VREF
+0.98 V (1.950 V, 1.938 V). bod00_fast and bod10_fast already missed at other fs and ff points. The
+trials below rerun signoff's nominal ramp decks with an edited or rebuilt extracted netlist.
+
+Magic's extraction gives bob 81.9 fF in 8f298cc, 45.5 fF of it to VDD, and 82.6 fF, 45.2 fF to VDD,
+in d653fb8, so the coupling to VDD did not change between the two. It comes from the eight lying gates
+of the BOD trigger's feedback stack P6 (0.42 by 20 um each) in the p1 row. Each gate's poly ran 1.0 um
+wide along its whole length, with a licon column and an li strip beside the diffusion, all over the
+row's well: 94.5 um2 of bob's poly and 27.6 um2 of its li lay over the well outside the diffusion. What
+changed is the BOD input device XBN2 (1.5 by 1 um). 8f298cc drew it as two fingers of 0.75 um, which
+the kit models with another width bin; d653fb8 draws it whole, as the schematic has it. With XBN2 split
+that way in the extracted netlist of d653fb8 the two points read 2.203 and 1.952 V. The slow assert at
+fs moves by as much (2.259 to 2.275 V at fs_rh_cl, -40 C), so the shift comes from the model's bin and
+not from the coupling. The coupling still holds the assert back on the fast fall, at every corner.
+Trials on the extracted netlist of d653fb8:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - code 00, fs_rh_cl, -40 C
+     - code 10, fs_rl_cl, 50 C
+     - code 00, fs_rl_ch, -40 C
+   * - as extracted
+     - 2.185 V
+     - 1.938 V
+     - 2.144 V
+   * - XBN2 as two fingers of 0.75 um
+     - 2.203 V
+     - 1.952 V
+     - 2.162 V
+   * - bob's 45.2 fF to VDD taken out
+     - 2.201 V
+     - 1.962 V
+     - 2.162 V
+   * - all 82.6 fF of bob taken out
+     - 2.215 V
+     - 1.979 V
+     - 2.177 V
+
+Each femtofarad on bob costs some 0.35 mV of the code-00 assert at fs_rh_cl, -40 C; with no
+capacitance on bob at all that point would read 2.215 V. Three attempts on the layout:
+
+1. Every lying gate contacted at its channel end only: the poly keeps the 0.13 um endcap past the
+   diffusion, and two contacts sit in a head at the gate's channel end. bob falls to 62.7 fF (26.9 fF
+   to VDD), and with it pob (84.2 to 59.6 fF), vl (38.2 to 32.0 fF) and bobh (38.3 to 31.8 fF). On the
+   126 nominal points of the ramp testbench bod00_fast rises by 2.3 to 7.5 mV at every point and
+   por_fast gains three points, but bod11_fast loses fs_rh_cl, 125 C, VREF 1.02 V (1.701 to 1.698 V).
+   The two points read 2.192 and 1.948 V. Left out.
+2. The same for the eight gates of P6 alone, so that bob is the only net that changes. This is the
+   present design (d630d8e). The floorplan, every width and pin and the area (3798.3 um2) stay as they
+   were. bob's poly over the well outside the diffusion goes from 94.5 to 44.6 um2 and its li there
+   from 27.6 to 1.7 um2; bob is 62.7 fF, 26.9 fF of it to VDD; besides bob's own, the only
+   coupling that moves is VDD to VSS (155.6 to 154.5 fF). In the whole run (``make signoff`` at d630d8e, spec items in 5325 s beside other runs) the
+   two points read 2.192 and 1.948 V. bod00_fast rises by 2.4 to 7.6 mV at every point (worst 2.151
+   V, 2.144 V before) and bod10_fast at 124 of 126 points (by 6.0 mV at the median). delay00_pd and
+   delay00_pd_deep fall by 0.1 to 0.3 us (10.8 us at most), and pd_hold, ipd, por_pd and the mismatch
+   rows keep every point. No binding row loses a point. por_slow's worst moves from 2.426 V at
+   fs_rh_cl, -40 C to 2.400 V at fs_rl_cl, -40 C, at two points that missed already. There the
+   testbench's shallow dip, 20 mV under the code-00 level just measured, now stops 1.6 mV higher and
+   stays above the POR trigger's falling trip, so the recovery releases at the BOD trigger's rising
+   trip. The netlist of d653fb8 with this run's dip depth releases at 2.400 V there too, and that of
+   d630d8e with d653fb8's dip depth at 2.493 V. Among the stretch rows the tight windows lose six
+   points, each by a shift of 5.4 mV at most, and gain five.
+3. As 2, with the tracks on either side of bob's track kept free along its span in both channels. No
+   packing without extra tracks was found; with them the channels grow by 0.4 and 0.8 um, the
+   floorplan changes (XBN1 and XBN2 move to the n0 row, drawn lying and whole), and the block draws
+   3885.7 um2. bob is 52.0 fF in all. On the 126 nominal points of its ramp testbench (from its whole
+   run, stopped after the ramp and part of the pd testbench) code 00 at fs_rh_cl, -40 C reads 2.194 V
+   and code 10 at fs_rl_cl, 50 C 1.951 V (1.9506 V). bod10_fast, bod11_fast, delay10 and delay11 gain points,
+   but step11_fast loses fs_rh_cl and fs_rl_cl, -40 C, VREF 0.98 V (0.134 to 0.003 V and 0.413 to
+   -0.0003 V). Left out.
+
+Of the 26.9 fF that remain between bob and VDD, some 22 fF are the area and the long edges of the P6
+gates' endcaps over the well, by Magic's coefficients for poly over the well (106 aF/um2 and 55 aF/um
+of edge). No drawing of a 0.42 by 20 um gate sheds them. So the code-00 point cannot be met by the
+layout of bob: the trials bound it at 2.215 V with no capacitance on bob, and the attempts reach
+2.194 V. The code-10 point is met only in attempt 3, by 0.6 mV, at the cost of two points of
+step11_fast. Both points stay listed in signoff/pending as lost since 8f298cc, with the figures of
+attempt 2.

@@ -316,8 +316,11 @@ def document(rows, values, units, pending, table, run):
     typical_of = {name: value for name, value, _, _ in table}
     lines = ["# porbod: power-on reset with selectable brown-out detection", "",
              "porbod holds RST_N low from power-up until VDD passes the POR release level, and asserts it "
-             "again when VDD falls under the brown-out level that CODE1 and CODE0 select. Every release "
-             "after a brown-out happens at the POR release level. It is drawn with the 5 V devices of "
+             "again when VDD falls under the brown-out level that CODE1 and CODE0 select. A release after a "
+             "brown-out waits for the POR release level, except where the brown-out stays above the POR "
+             "trigger's falling trip: the release then follows the BOD trigger's rising trip, which in the "
+             "ramp testbench's shallow dip at -40 C, VREF 0.98 V (fs and ss) lies up to 0.12 V lower. "
+             "It is drawn with the 5 V devices of "
              "SKY130 and compares a level detector on VDD with an external 1.0 V reference.", "",
              f"Every figure below comes from `{run['command']}` on the extracted netlist of "
              f"{revision_text(run['revision'])} ({run['finished']}), and was written by `padtripsizer datasheet`. "
