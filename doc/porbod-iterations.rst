@@ -710,31 +710,35 @@ capacitance on bob at all that point would read 2.215 V. Three attempts on the l
 2. The same for the eight gates of P6 alone, so that bob is the only net that changes. This is the
    present design (d630d8e). The floorplan, every width and pin and the area (3798.3 um2) stay as they
    were. bob's poly over the well outside the diffusion goes from 94.5 to 44.6 um2 and its li there
-   from 27.6 to 1.7 um2; bob is 62.7 fF, 26.9 fF of it to VDD; besides bob's own, the only
-   coupling that moves is VDD to VSS (155.6 to 154.5 fF). In the whole run (``make signoff`` at d630d8e, spec items in 5325 s beside other runs) the
-   two points read 2.192 and 1.948 V. bod00_fast rises by 2.4 to 7.6 mV at every point (worst 2.151
-   V, 2.144 V before) and bod10_fast at 124 of 126 points (by 6.0 mV at the median). delay00_pd and
-   delay00_pd_deep fall by 0.1 to 0.3 us (10.8 us at most), and pd_hold, ipd, por_pd and the mismatch
-   rows keep every point. No binding row loses a point. por_slow's worst moves from 2.426 V at
-   fs_rh_cl, -40 C to 2.400 V at fs_rl_cl, -40 C, at two points that missed already. There the
-   testbench's shallow dip, 20 mV under the code-00 level just measured, now stops 1.6 mV higher and
-   stays above the POR trigger's falling trip, so the recovery releases at the BOD trigger's rising
-   trip. The netlist of d653fb8 with this run's dip depth releases at 2.400 V there too, and that of
-   d630d8e with d653fb8's dip depth at 2.493 V. Among the stretch rows the tight windows lose six
-   points, each by a shift of 5.4 mV at most, and gain five.
+   from 27.6 to 1.7 um2; bob is 62.7 fF, 26.9 fF of it to VDD; besides bob's own, the only coupling
+   that moves is VDD to VSS (155.6 to 154.5 fF). In the whole run (``make signoff`` at d630d8e, spec
+   items in 5325 s beside other runs) the two points read 2.192 and 1.948 V. bod00_fast rises by 2.4
+   to 7.6 mV at every point (worst 2.151 V, 2.144 V before) and bod10_fast at 124 of 126 points (by
+   6.0 mV at the median). delay00_pd and delay00_pd_deep fall by 0.1 to 0.3 us (10.8 us at most), and
+   pd_hold, ipd, por_pd and the mismatch rows keep every point. No binding row loses a point.
+   por_slow's worst moves from 2.426 V at fs_rh_cl, -40 C to 2.400 V at fs_rl_cl, -40 C, at two points
+   that missed already. There the testbench's shallow dip, 20 mV under the code-00 level just
+   measured, now stops 1.6 mV higher and stays above the POR trigger's falling trip, so the recovery
+   releases at the BOD trigger's rising trip. The netlist of d653fb8 with this run's dip depth
+   releases at 2.400 V there too, and that of d630d8e with d653fb8's dip depth at 2.493 V. Among the
+   stretch rows the tight windows lose six points, each by a shift of 5.4 mV at most, and gain five.
 3. As 2, with the tracks on either side of bob's track kept free along its span in both channels. No
    packing without extra tracks was found; with them the channels grow by 0.4 and 0.8 um, the
    floorplan changes (XBN1 and XBN2 move to the n0 row, drawn lying and whole), and the block draws
    3885.7 um2. bob is 52.0 fF in all. On the 126 nominal points of its ramp testbench (from its whole
    run, stopped after the ramp and part of the pd testbench) code 00 at fs_rh_cl, -40 C reads 2.194 V
-   and code 10 at fs_rl_cl, 50 C 1.951 V (1.9506 V). bod10_fast, bod11_fast, delay10 and delay11 gain points,
-   but step11_fast loses fs_rh_cl and fs_rl_cl, -40 C, VREF 0.98 V (0.134 to 0.003 V and 0.413 to
-   -0.0003 V). Left out.
+   and code 10 at fs_rl_cl, 50 C 1.951 V (1.9506 V). bod10_fast, bod11_fast, delay10 and delay11 gain
+   points, but step11_fast loses fs_rh_cl and fs_rl_cl, -40 C, VREF 0.98 V (0.134 to 0.003 V and 0.413
+   to -0.0003 V). Left out.
 
 Of the 26.9 fF that remain between bob and VDD, some 22 fF are the area and the long edges of the P6
 gates' endcaps over the well, by Magic's coefficients for poly over the well (106 aF/um2 and 55 aF/um
-of edge). No drawing of a 0.42 by 20 um gate sheds them. So the code-00 point cannot be met by the
-layout of bob: the trials bound it at 2.215 V with no capacitance on bob, and the attempts reach
-2.194 V. The code-10 point is met only in attempt 3, by 0.6 mV, at the cost of two points of
+of edge). No drawing of a 0.42 by 20 um gate sheds them. The code-00 point is met only with nearly all
+of bob's coupling to VDD gone (2.201 V with all 45.2 fF of it removed, 2.215 V with no capacitance on
+bob at all). From attempt 2 it needs 8 mV more: at the 0.35 mV per fF of the coupling to VDD that is
+23 fF, and at the 0.23 mV per fF that attempt 3's free tracks gave (10.7 fF for 2.5 mV) some 35 fF,
+out of 62.7 fF of which the P6 endcaps hold some 22 fF and the couplings inside the stack to its own
+middle nodes 6.7 fF. So the code-00 point is out of reach for the layout of bob, and the attempts
+reach 2.194 V. The code-10 point is met only in attempt 3, by 0.6 mV, at the cost of two points of
 step11_fast. Both points stay listed in signoff/pending as lost since 8f298cc, with the figures of
 attempt 2.
