@@ -64,9 +64,10 @@ def nor2(name, a, b, y, size, group):
             _mos("nmos", f"{name}NB", y, b, "VSS", size["wn"], size["ln"], group)]
 
 
-def schmitt(prefix, vin, out, size, pullup, hysteresis=None):
+def schmitt(prefix, vin, out, size, pullup, hysteresis=None, p6_gate_end=False):
     """Filanovsky and Baltes trigger; pullup lists the PMOS devices from VDD to the p-side node,
-    and hysteresis, where given, is the net on the gate of N3 in place of the output."""
+    hysteresis, where given, is the net on the gate of N3 in place of the output, and
+    p6_gate_end contacts the gates of the P6 stack at their channel end only."""
     n_mid, p_mid = f"{prefix.lower()}_n", f"{prefix.lower()}_p"
     group = {"XP": "por", "XB": "bod"}.get(prefix, prefix.lower())
     devices = [
@@ -74,16 +75,20 @@ def schmitt(prefix, vin, out, size, pullup, hysteresis=None):
         _mos("nmos", f"{prefix}N2", out, vin, n_mid, size["w2"], size["l2"], group),
         *stack("nmos", f"{prefix}N3", "VDD", hysteresis or out, n_mid, size["w3"], size["l3"], size.get("n3", 1), group),
         _mos("pmos", f"{prefix}P5", out, vin, p_mid, size["w5"], size["l5"], group),
-        *stack("pmos", f"{prefix}P6", "VSS", out, p_mid, size["w6"], size["l6"], size.get("n6", 1), group),
+        *stack("pmos", f"{prefix}P6", "VSS", out, p_mid, size["w6"], size["l6"], size.get("n6", 1), group,
+               gate_end=p6_gate_end),
     ]
     return devices + pullup(p_mid)
 
 
-def stack(kind, name, drain, gate, source, w, l, count, group):
+def stack(kind, name, drain, gate, source, w, l, count, group, gate_end=False):
     """count equal devices in series, for a feedback device longer than the kit's longest."""
     nets = [source] + [f"{name.lower()}_{k}" for k in range(1, count)] + [drain]
     names = [name] + [f"{name}{chr(ord('A') + k - 1)}" for k in range(1, count)]
-    return [_mos(kind, names[k], nets[k + 1], gate, nets[k], w, l, group) for k in range(count)]
+    devices = [_mos(kind, names[k], nets[k + 1], gate, nets[k], w, l, group) for k in range(count)]
+    for device in devices:
+        device.gate_end = gate_end
+    return devices
 
 
 def devices(sizes):
@@ -125,12 +130,9 @@ def devices(sizes):
     # while blk masks the trigger its rising hysteresis is off, so that a wake-up from
     # power-down between the two trips of a code comes back on the falling trip (XKFA and
     # XKFB below hold bob healthy meanwhile)
-    out += schmitt("XB", "vl", "bob", bod, bod_pullup, hysteresis="bobh")
     # the poly of P6's gates beyond their diffusion lies over the well, and couples bob to VDD,
     # which holds back bob's rise while VDD falls; their contacts sit at the channel end only
-    for device in out:
-        if device.name.startswith("XBP6"):
-            device.gate_end = True
+    out += schmitt("XB", "vl", "bob", bod, bod_pullup, hysteresis="bobh", p6_gate_end=True)
     out += inverter("XBHI", "bob", "bobn", logic["gate"], "bod")
     out += nor2("XBHN", "bobn", "blk", "bobh", logic["gate"], "bod")
 

@@ -6,7 +6,7 @@ import klayout.db as db
 import pytest
 
 from padtripsizer import circuit
-from padtripsizer.layout import block, layers, rings
+from padtripsizer.layout import block, layers, primitives as prim, rings
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -155,7 +155,6 @@ def test_main_reports_bad_input(tmp_path, capsys):
 
 def drawn_gate(gate_end, height=21120):
     """Poly of one lying 0.42 by 20 um PMOS drawn in a hole of height, and its pins."""
-    from padtripsizer.layout import primitives as prim
     device = prim.Mos("XP", "pmos", 420, 20000, {"d": "a", "g": "g", "s": "b", "b": "VDD"}, "VDD", True, gate_end=gate_end)
     assert device.fit(height) is not None and not device.upright
     canvas = prim.Canvas()

@@ -214,7 +214,7 @@ class Mos:
     ring_is_rail: bool
     fingers: int = 1
     upright: bool = True
-    gate_end: bool = False     # a lying gate's contacts only at its channel end
+    gate_end: bool = False     # contacts only at the gate's channel end, as an upright gate always has them
 
     @property
     def space(self):
